@@ -1,0 +1,31 @@
+* bench sources and loads around one dufel-servo channel (xdut is placed by each deck)
+.param code=16 lo_dc=0.3 lo_amp=0 flo=5.24g rf_amp=0 frf=5.25g
+
+vsupply vdd 0 {vdd}
+iref vdd iref 50u
+
+* RF port, 100 ohm differential with its centre grounded
+vrfp rf_sp 0 dc 0 sin(0 {rf_amp/2} {frf})
+vrfn rf_sn 0 dc 0 sin(0 {-rf_amp/2} {frf})
+rrfp rf_sp rfp 50
+rrfn rf_sn rfn 50
+
+* LO, 100 ohm differential and floating: the channel sets its common mode
+vlo lo_sp lo_sn dc {lo_dc} sin({lo_dc} {lo_amp} {flo})
+rlop lo_sp lop 50
+rlon lo_sn lon 50
+
+* trim pins, static CMOS levels
+vtrim0 trim_s0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vtrim1 trim_s1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim2 trim_s2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim3 trim_s3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vtrim4 trim_s4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+rtrim0 trim_s0 trim0 1k
+rtrim1 trim_s1 trim1 1k
+rtrim2 trim_s2 trim2 1k
+rtrim3 trim_s3 trim3 1k
+rtrim4 trim_s4 trim4 1k
+
+* baseband load
+cload bbp bbn 2p

@@ -1,0 +1,22 @@
+dufel-servo conversion gain, 5.25 GHz RF to 10 MHz baseband
+.include cells/channel.spice
+.include benches/fixture.spice
+.param lo_dc=0 lo_amp=0.3 rf_amp=2.83m
+xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
+
+* quadrature products for the 10 MHz and 5.25 GHz amplitudes
+bbb_i bb_i 0 v=(v(bbp)-v(bbn))*sin(2*pi*10e6*time)
+bbb_q bb_q 0 v=(v(bbp)-v(bbn))*cos(2*pi*10e6*time)
+brf_i rf_i 0 v=(v(rfp)-v(rfn))*sin(2*pi*5.25e9*time)
+brf_q rf_q 0 v=(v(rfp)-v(rfn))*cos(2*pi*5.25e9*time)
+
+.control
+save bb_i bb_q rf_i rf_q
+tran 2p 300n 0 4p
+meas tran bbi integ v(bb_i) from=100n to=300n
+meas tran bbq integ v(bb_q) from=100n to=300n
+meas tran rfi integ v(rf_i) from=100n to=300n
+meas tran rfq integ v(rf_q) from=100n to=300n
+let gain_db = db(sqrt(bbi^2+bbq^2)/sqrt(rfi^2+rfq^2))
+print gain_db
+.endc

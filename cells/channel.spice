@@ -1,0 +1,32 @@
+* dufel-servo receive channel
+
+* Every loop of the channel is opened at a port pair here, driver side first, so the
+* loops bench can insert its injection sources; channel joins each pair.
+.subckt channel_open VDD VSS RFP RFN LOP LON BBP BBN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ STEERP STEERN CMP CMN OTAP OTAN CAPP CAPN CMFBO CMFBI
+xbias VDD VSS IREF itail igm iquad iota icm vcmref bias_cell
+xgm VDD VSS RFP RFN itail igm cp cn gm_stage
+xquad VDD VSS LOP LON cp cn BBP BBN iquad switch_quad
+xcm VDD VSS BBP BBN CMP CMN vcmref icm cm_loop
+xoffset VDD VSS BBP BBN STEERP STEERN iota dacp dacn vtail OTAP OTAN CAPP CAPN CMFBO CMFBI offset_core
+xtrim VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 dacp dacn vtail trim_dac
+
+* wire loads between blocks
+cw_bbp BBP VSS 60f
+cw_bbn BBN VSS 60f
+cw_cp cp VSS 15f
+cw_cn cn VSS 15f
+cw_itail itail VSS 30f
+cw_igm igm VSS 30f
+cw_iquad iquad VSS 30f
+cw_iota iota VSS 30f
+cw_icm icm VSS 30f
+cw_vcmref vcmref VSS 30f
+cw_dacp dacp VSS 10f
+cw_dacn dacn VSS 10f
+.ends
+
+.subckt channel VDD VSS RFP RFN LOP LON BBP BBN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+xcore VDD VSS RFP RFN LOP LON BBP BBN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ BBP BBN BBP BBN ota_p ota_n ota_p ota_n cmfb cmfb channel_open
+.ends

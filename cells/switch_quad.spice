@@ -1,0 +1,58 @@
+* switch_quad: npn13G2 Gilbert quad with rhigh loads and LO bias
+.subckt switch_quad VDD VSS LOP LON CP CN BBP BBN IQUAD
+
+* quad
+XQ1 BBP LOP CP VSS npn13G2 Nx=2
+XQ2 BBN LON CP VSS npn13G2 Nx=2
+XQ3 BBP LON CN VSS npn13G2 Nx=2
+XQ4 BBN LOP CN VSS npn13G2 Nx=2
+
+* loads, 0.9 kohm
+XRLP VDD BBP VSS rhigh w=4u l=2.48u
+XRLN VDD BBN VSS rhigh w=4u l=2.48u
+
+* LO bias feeds, 3 kohm
+XRLOP VQB LOP VSS rppd w=1u l=11.3u
+XRLON VQB LON VSS rppd w=1u l=11.3u
+
+* IQUAD mirror, 6 um fingers at 5 uA each
+XMQ0 IQUAD IQUAD VSS VSS sg13_hv_nmos w=24u l=4u ng=4 as=6.84p ad=4.56p ps=38.28u pd=25.52u
+XMSR PG IQUAD VSS VSS sg13_hv_nmos w=24u l=4u ng=4 as=6.84p ad=4.56p ps=38.28u pd=25.52u
+XMSY Y IQUAD VSS VSS sg13_hv_nmos w=48u l=4u ng=8 as=11.4p ad=9.12p ps=63.8u pd=51.04u
+XMSX MID IQUAD VSS VSS sg13_hv_nmos w=30u l=4u ng=5 as=6.84p ad=6.84p ps=38.28u pd=38.28u
+
+* PMOS sources, 20 uA unit
+XMP0 PG PG VDD VDD sg13_hv_pmos w=40u l=2u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+XMP1 X PG VDD VDD sg13_hv_pmos w=120u l=2u ng=12 as=26.6p ad=22.8p ps=145.32u pd=124.56u
+XMP2 VQB PG VDD VDD sg13_hv_pmos w=80u l=2u ng=8 as=19.0p ad=15.2p ps=103.8u pd=83.04u
+
+* mid-span divider
+* Equal arms give the node half of every supply change. The net sink at MID
+* sets its offset below VDD/2 and is tuned so the quad emitters sit midway
+* between VDD-0.8 V and the gm_stage emitters with the LO running.
+XRA VDD MID VSS rppd w=1u l=155u
+XRB MID VSS VSS rppd w=1u l=155u
+
+* mid-span plus one Vbe
+* XQR runs at 20 uA, about 1/19 of the quad's density, to stay in the bias
+* budget. Its lower Vbe (76 mV at 27 C) is absorbed in the MID offset, so
+* only its drift with temperature is left as an error.
+XQR X X MID VSS npn13G2 Nx=1
+
+* PMOS replica and follower, equal size and current so VQB follows X
+XMPD X Y Y VDD sg13_hv_pmos w=20u l=1u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+XMPF VQB Y VSS VDD sg13_hv_pmos w=20u l=1u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+
+* wire loads
+CWLOP LOP VSS 20f
+CWLON LON VSS 20f
+CWCP CP VSS 20f
+CWCN CN VSS 20f
+CWBBP BBP VSS 30f
+CWBBN BBN VSS 30f
+CWVQB VQB VSS 20f
+CWX X VSS 20f
+CWY Y VSS 20f
+CWMID MID VSS 20f
+CWPG PG VSS 20f
+.ends switch_quad

@@ -1,0 +1,1 @@
+"""Production and bench code of the dufel-servo receive channel."""

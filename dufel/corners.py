@@ -1,0 +1,45 @@
+"""Model sections and run set-up for a corner, outside signoff (make trim, make bench)."""
+
+import os
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "channel.limits.toml"
+CELLS = ("bias_cell", "gm_stage", "switch_quad", "cm_loop", "offset_core", "trim_dac")
+
+
+def corners():
+    return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def kit():
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+def header(name, seed=None):
+    """Model libraries of the corner, mismatch sections with a seed, temperature and vdd."""
+    corner = corners()[name]
+    end = "_mismatch" if seed else ""
+    folder = kit() / "models"
+    sections = {
+        "MOShv": f"mos_{corner['process']}{end}",
+        "RES": f"res_{corner.get('res', 'typ')}{end}",
+        "CAP": f"cap_{corner.get('cap', 'typ')}{end}",
+        "HBT": f"hbt_{corner.get('hbt', 'typ')}{end}",
+    }
+    lines = [f".lib {folder}/corner{part}.lib {section}" for part, section in sections.items()]
+    lines += [f".option seed={seed or 1}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n", corner
+
+
+def netlist():
+    return "".join((ROOT / "cells" / f"{cell}.spice").read_text() + "\n" for cell in CELLS)
+
+
+def spiceinit(folder):
+    """ngspice start-up file with the kit's compiled device models, one thread."""
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in sorted((kit() / "osdi").glob("*.osdi"))]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
