@@ -23,6 +23,10 @@ LO_STATIC = 0.3
 # difference means the mismatch draw or the operating point moved.
 REPEAT_TOLERANCE = 20e-6
 
+# Where ngspice's homotopies all fail on one operating point, the same point is
+# solved again with a looser tolerance and then a larger gmin, each set back after.
+RETRIES = (("reltol=1e-5", "reltol=1e-6"), ("gmin=1e-10", "gmin=1e-12"))
+
 
 @dataclass
 class Held:
@@ -68,10 +72,25 @@ class Channel:
         self.code = code
 
     def operating_point(self):
-        text = self.session.command("op")
+        try:
+            text = self.session.command("op")
+        except SpiceError:
+            text = self.retry()
         temps = {float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
         if temps != {self.temp}:
             raise SpiceError(f"the operating point ran at {sorted(temps)} C, not {self.temp} C")
+
+    def retry(self):
+        """Solve the same operating point again with other convergence settings."""
+        for change, back in RETRIES:
+            self.session.command(f"option {change}")
+            try:
+                return self.session.command("op")
+            except SpiceError:
+                continue
+            finally:
+                self.session.command(f"option {back}")
+        raise SpiceError(f"no operating point at {self.vdd} V, {self.temp} C, code {self.code}")
 
     def read(self, code):
         """Output offset V(BBP) - V(BBN), averaged over the two static LO states."""

@@ -122,3 +122,37 @@ def test_code_outside_the_range_fails():
     channel.condition(3.3, 27.0)
     with pytest.raises(TrimError):
         channel.set_code(32)
+
+
+class StubbornChannel(FakeChannel):
+    """Its operating point fails until a given number of options have been changed."""
+
+    def __init__(self, needed, **kwargs):
+        super().__init__(**kwargs)
+        self.needed = needed
+        self.options = []
+
+    def command(self, line, check=True):
+        if line.startswith("option ") and not line.startswith("option temp="):
+            self.options.append(line)
+            return ""
+        if line == "op" and self.ops == 3 and len(self.options) < self.needed:
+            raise SpiceError("'op' failed: Warning: source stepping failed")
+        return super().command(line, check)
+
+
+def test_a_failed_operating_point_is_solved_again():
+    fake = StubbornChannel(needed=1, base_mv=3.1)
+    assert production.trim(fake).code == 11
+    assert fake.options[:2] == ["option reltol=1e-5", "option reltol=1e-6"]
+
+
+def test_an_operating_point_that_never_converges_fails():
+    class Never(FakeChannel):
+        def command(self, line, check=True):
+            if line == "op":
+                raise SpiceError("'op' failed: Error: Transient op failed, timestep too small")
+            return "" if line.startswith("option ") and "temp" not in line else super().command(line, check)
+
+    with pytest.raises(SpiceError, match="no operating point"):
+        production.trim(Never())
