@@ -1,0 +1,276 @@
+"""Offset core layout, drawn from the kit's PCells with klayout.db; writes the GDS and a picture."""
+
+import os
+import sys
+
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [PDK, PDK + "/pycell4klayout-api/source/python"]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers library SG13_dev)
+
+GDS = "build/gds/offset_core.gds"
+PNG = "doc/offset_core_layout.png"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+# routing sizes, um
+VIA = 0.19
+PAD = 0.40
+SPINE = 0.30
+TRACK = 0.40
+TRACK_PITCH = 0.90
+SPINE_CLEAR = PAD + 0.25
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("offset_core")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+spines = []    # (metal, net, x, y0, y1)
+pins = []      # (net, x, y, metal)
+rails = {}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(name, x0, y0, x1, y1):
+    x0, y0, x1, y1 = (snap(value) for value in (x0, y0, x1, y1))
+    top.shapes(layer[name]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(name, x, y, size):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stack(x, y, low, high):
+    """Vias from metal `low` to metal `high` at one point, with a pad on each metal between."""
+    first, last = METALS.index(low), METALS.index(high)
+    for level in range(first, last):
+        square(VIAS[level], x, y, VIA)
+        square(METALS[level], x, y, PAD)
+        square(METALS[level + 1], x, y, PAD)
+
+
+def place(name, params, x, y):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+
+# MOS devices
+def mos(kind, x, y, w, l, ng, d, g, s):
+    """One nmosHV/pmosHV with its gates and strips wired. NMOS face the channel above them and
+    PMOS the channel below, so the gate heads are drawn on that side. Returns the Activ box."""
+    finger = w / ng
+    pitch = l + 0.38
+    width = ng * pitch + 0.30
+    place("nmosHV" if kind == "n" else "pmosHV", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}, x, y)
+    side = 1 if kind == "n" else -1
+    edge = y + finger if side > 0 else y
+    far = y if side > 0 else y + finger
+
+    # gate heads, one contact each, joined by a Metal1 bar
+    for index in range(ng):
+        gx = x + index * pitch + 0.34
+        box("GatPoly", gx, edge, gx + l, edge + side * 0.53)
+        square("Cont", gx + l / 2, edge + side * 0.38, 0.16)
+    bar = edge + side * 0.39
+    box("Metal1", x, bar - 0.17, x + width, bar + 0.17)
+
+    # source and drain strips
+    rows = {"s": snap(y + finger * (0.3 if side > 0 else 0.7)), "d": snap(y + finger * (0.65 if side > 0 else 0.35))}
+    for terminal, net in (("s", s), ("d", d)):
+        strips = [x + index * pitch + 0.15 for index in range(ng + 1) if index % 2 == (terminal == "d")]
+        if net in rails:
+            for sx in strips:
+                box("Metal1", sx - 0.15, far + side * 0.3, sx + 0.15, rails[net])
+            continue
+        for sx in strips:
+            square("Metal1", sx, rows[terminal], 0.29)
+            square("Via1", sx, rows[terminal], VIA)
+        box("Metal2", x, rows[terminal] - TRACK / 2, x + width, rows[terminal] + TRACK / 2)
+
+    # spines toward the channel
+    for net, fraction, row, metal in ((g, 0.2, bar, "Metal1"), (s, 0.5, rows["s"], "Metal2"), (d, 0.8, rows["d"], "Metal2")):
+        if net not in rails:
+            pins.append((net, snap(x + fraction * width), row, metal))
+    return db.DBox(x, y, x + width, y + finger)
+
+
+# resistors
+def resistor(kind, x, y, w, l, bends, a, b):
+    """An rhigh or rppd with an odd number of bends, so both heads sit at the bottom, facing the channel."""
+    place(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "b": str(bends)}, x, y)
+    for net, hx in ((a, x + w / 2), (b, x + bends * (w + 0.18) + w / 2)):
+        pins.append((net, snap(hx), y - 0.28, "Metal1"))
+    return x + (bends + 1) * (w + 0.18) - 0.18
+
+
+# MIM capacitors
+def mim(x, y, size, top_net, bottom_net, at=(0.25, 0.75)):
+    """A cap_cmim with its plates tapped on the upper side. TopMetal1 (the schematic's first
+    node) drops through TopVia1 to a Metal5 island, apart from the Metal5 bottom plate."""
+    place("cmim", {"w": f"{size:g}u", "l": f"{size:g}u"}, x, y)
+    up = y + size
+    bx, tx = snap(x + at[0] * size), snap(x + at[1] * size)
+    box("Metal5", bx - 0.5, up, bx + 0.5, up + 2.6)
+    square("Via4", bx, up + 2.2, VIA)
+    box("TopMetal1", tx - 1.0, up - 1.0, tx + 1.0, up + 4.6)
+    square("TopVia1", tx, up + 3.8, 0.42)
+    box("Metal5", tx - 0.5, up + 3.3, tx + 0.5, up + 4.3)
+    square("Via4", tx, up + 3.8, VIA)
+    if bottom_net:
+        pins.append((bottom_net, bx, up + 2.2, "Metal4"))
+    pins.append((top_net, tx, up + 3.8, "Metal4"))
+    return x + size
+
+
+# floorplan: NMOS under a Metal2 routing channel, PMOS and resistors over it, and the
+# MIM block on top of all three. Every terminal reaches its net's track by a vertical
+# Metal3 spine, and every plate by a Metal4 one.
+CAP_Y = 0.6
+CAP_GAP = 4.0
+TAP_Y = CAP_Y + 9.0
+NMOS_Y = TAP_Y + 2.6
+CHANNEL_Y = NMOS_Y + 7.5 + 2.0
+# Track order, bottom up. VTAIL, the filtered tail bias, gets a free track on each side
+# and no OTA output beside it, to keep coupling off a node that sets every tail current.
+TRACKS = ["CAPN", "CAPP", "INP", "INN", "TAIL", "DACP", "DACN", "OTAP", "OTAN", "SP1", "SP2", "SR1", "SR2",
+          "CMFBO", "CMR", "VREF", None, "VTAIL", None, "IOTA", "ZP", "ZN", "STEERP", "CMFBI", "STEERN", "BBP", "BBN"]
+track_y = {net: CHANNEL_Y + 0.5 + index * TRACK_PITCH for index, net in enumerate(TRACKS) if net}
+PMOS_Y = CHANNEL_Y + len(TRACKS) * TRACK_PITCH + 2.0
+rails["VSS"] = TAP_Y + 0.5
+rails["VDD"] = PMOS_Y + 16.0 + 1.6
+
+# capacitors: integrators at left, Miller pair at right under the tail filter
+x = 0.6
+x = mim(x, CAP_Y, 70.71, "INP", "CAPN", at=(0.25, 0.62)) + CAP_GAP + 1.2
+x = mim(x, CAP_Y, 70.71, "INN", "CAPP", at=(0.25, 0.62)) + CAP_GAP + 1.2
+x = mim(x, CAP_Y, 36.5, "ZP", "OTAP", at=(0.3, 0.45)) + CAP_GAP + 1.2
+cap_right = mim(x, CAP_Y, 36.5, "ZN", "OTAN", at=(0.3, 0.45)) + 0.6
+filter_y = CAP_Y + 36.5 + 8.0
+mim(cap_right - 0.6 - 25.8, filter_y, 25.8, "VTAIL", None, at=(0.15, 0.7))
+# tail filter bottom plate down to the VSS rail
+vss_x, vss_y = snap(cap_right - 0.6 - 25.8 + 0.15 * 25.8), filter_y + 25.8 + 2.2
+stack(vss_x, rails["VSS"], "Metal1", "Metal4")
+box("Metal4", vss_x - SPINE / 2, rails["VSS"] - PAD / 2, vss_x + SPINE / 2, vss_y + PAD / 2)
+spines += [("Metal4", "VSS", vss_x, rails["VSS"], vss_y), ("Metal3", "VSS", vss_x, rails["VSS"], rails["VSS"])]
+
+# NMOS row
+GAP = 1.4
+x = 1.0
+row = []
+row.append(mos("n", x, NMOS_Y, 10, 5, 2, "IOTA", "IOTA", "VSS"))
+x = row[-1].right + GAP
+row.append(mos("n", x, NMOS_Y, 30, 5, 6, "TAIL", "VTAIL", "VSS"))
+x = row[-1].right + GAP
+for d, g in (("DACP", "INP"), ("DACN", "INN"), ("DACN", "INN"), ("DACP", "INP")):
+    row.append(mos("n", x, NMOS_Y, 15, 3.6, 2, d, g, "TAIL"))
+    x = row[-1].right + GAP
+row.append(mos("n", x, NMOS_Y, 30, 5, 6, "OTAP", "VTAIL", "VSS"))
+x = row[-1].right + GAP
+row.append(mos("n", x, NMOS_Y, 30, 5, 6, "OTAN", "VTAIL", "VSS"))
+x = row[-1].right + GAP
+row.append(mos("n", x, NMOS_Y, 15, 5, 3, "VREF", "VTAIL", "VSS"))
+x = row[-1].right + GAP
+for d in ("SP1", "SR1", "SP2", "SR2"):
+    row.append(mos("n", x, NMOS_Y, 5, 5, 1, d, "VTAIL", "VSS"))
+    x = row[-1].right + GAP
+for d, g, s in (("CMFBO", "OTAP", "SP1"), ("CMR", "VREF", "SR1"), ("CMFBO", "OTAN", "SP2"), ("CMR", "VREF", "SR2")):
+    row.append(mos("n", x, NMOS_Y, 4, 4, 1, d, g, s))
+    x = row[-1].right + GAP
+nmos_right = x
+
+# resistors at left, under the integrating capacitors
+x = 1.0
+RES_Y = PMOS_Y + 0.8
+for kind, w, l, bends, a, b in (("rppd", 1, 10.865, 1, "DACP", "ZP"), ("rppd", 1, 10.865, 1, "DACN", "ZN"),
+                                ("rhigh", 1, 14.66, 11, "BBP", "INP"), ("rhigh", 1, 14.66, 11, "BBN", "INN"),
+                                ("rhigh", 1, 12.89, 1, "SP1", "SR1"), ("rhigh", 1, 12.89, 1, "SP2", "SR2"),
+                                ("rppd", 1, 11.775, 5, "IOTA", "VTAIL")):
+    x = resistor(kind, x, RES_Y, w, l, bends, a, b) + 1.6
+
+# PMOS row. The first-stage loads and the CMFB diodes go right, clear of the OTA
+# outputs' Metal5 plates: their gates carry the CMFB loop, and under those plates the
+# coupling took about 1 deg of its phase margin.
+PMOS_X = 99.0
+x = PMOS_X
+prow = []
+for d, g, w, l, ng in (("STEERP", "OTAP", 64, 2, 4), ("STEERN", "OTAN", 64, 2, 4), ("OTAP", "DACP", 40, 2, 4),
+                       ("OTAN", "DACN", 40, 2, 4), ("VREF", "VREF", 16, 2, 1), ("DACP", "CMFBI", 21, 5, 3),
+                       ("DACN", "CMFBI", 21, 5, 3), ("CMFBO", "CMFBO", 13.5, 5, 2), ("CMR", "CMR", 13.5, 5, 2)):
+    prow.append(mos("p", x, PMOS_Y, w, l, ng, d, g, "VDD"))
+    x = prow[-1].right + GAP
+pmos_right = x - GAP
+
+right = max(x, nmos_right, cap_right) + 1.0
+
+# taps and rails
+place("ptap1", {"w": f"{right - 2.0:.2f}u", "l": "1u"}, 1.0, TAP_Y)
+box("Metal1", 0.6, rails["VSS"] - 0.4, right - 0.6, rails["VSS"] + 0.4)
+place("ntap1", {"w": f"{pmos_right - PMOS_X:.2f}u", "l": "1u"}, PMOS_X, rails["VDD"] - 0.5)
+box("Metal1", PMOS_X - 0.4, rails["VDD"] - 0.4, pmos_right + 0.4, rails["VDD"] + 0.4)
+box("NWell", PMOS_X - 1.4, PMOS_Y - 2.0, pmos_right + 1.4, rails["VDD"] + 1.2)
+box("ThickGateOx", 0.0, NMOS_Y - 0.8, nmos_right - GAP + 1.0, NMOS_Y + 7.5 + 1.2)
+box("ThickGateOx", PMOS_X - 1.0, PMOS_Y - 1.4, pmos_right + 1.0, PMOS_Y + 16.0 + 0.8)
+
+# spines and tracks
+reach = {}
+for net, px, py, metal in pins:
+    ty = track_y[net]
+    spine = "Metal4" if metal == "Metal4" else "Metal3"
+    stack(px, py, metal, spine)
+    stack(px, ty, "Metal2", spine)
+    box(spine, px - SPINE / 2, min(py, ty) - PAD / 2, px + SPINE / 2, max(py, ty) + PAD / 2)
+    spines.append((spine, net, px, min(py, ty), max(py, ty)))
+    if spine == "Metal4":
+        spines.append(("Metal3", net, px, ty, ty))
+    low, high = reach.get(net, (px, px))
+    reach[net] = (min(low, px), max(high, px))
+for net, (low, high) in reach.items():
+    box("Metal2", low - PAD / 2, track_y[net] - TRACK / 2, high + PAD / 2, track_y[net] + TRACK / 2)
+
+# Spines on one metal must keep apart wherever their spans overlap.
+clash = [(a, b) for index, a in enumerate(spines) for b in spines[index + 1:]
+         if a[0] == b[0] and a[1] != b[1] and abs(a[2] - b[2]) < SPINE_CLEAR
+         and a[3] - PAD < b[4] and b[3] - PAD < a[4]]
+if clash:
+    for a, b in clash:
+        print("clash", a, b)
+    sys.exit(1)
+
+# port labels, on the Metal2 tracks and the Metal1 rails
+for net in ("BBP", "BBN", "STEERP", "STEERN", "IOTA", "DACP", "DACN", "VTAIL", "OTAP", "OTAN", "CAPP", "CAPN", "CMFBO", "CMFBI"):
+    low, high = reach[net]
+    top.shapes(layout.layer(10, 25)).insert(db.DText(net, db.DTrans(db.DVector((low + high) / 2, track_y[net]))))
+for net, lx in (("VDD", PMOS_X + 1.0), ("VSS", 2.0)):
+    top.shapes(layout.layer(8, 25)).insert(db.DText(net, db.DTrans(db.DVector(lx, rails[net]))))
+
+# outputs
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+layout.write(GDS)
+bbox = top.dbbox()
+print(f"offset_core {bbox.width():.2f} x {bbox.height():.2f} um, {GDS}")
+
+import klayout.lay as lay  # noqa: E402
+
+view = lay.LayoutView()
+view.load_layout(GDS, True)
+view.max_hier()
+# capacitor layers as outlines, so the rows under the MIM block stay visible
+for properties in view.each_layer():
+    if (properties.source_layer, properties.source_datatype) in ((36, 0), (67, 0), (125, 0), (126, 0), (129, 0)):
+        properties.dither_pattern = 1
+        properties.visible = properties.source_layer != 129
+view.zoom_fit()
+view.save_image(PNG, 800, round(800 * bbox.height() / bbox.width()))
