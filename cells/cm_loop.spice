@@ -20,8 +20,9 @@ XMP2 GATE SENSE VDD VDD sg13_hv_pmos w=40u l=1u ng=4 as=15.2p ad=15.2p ps=83.04u
 XC1 GATE VDD cap_cmim w=36u l=36u
 
 * degenerated current sources into the loads (OUTP/OUTN, joined to BBP/BBN by the channel)
-* Sized for 0.93 mA at fast with 0.4 V saturation margin. R1 and R2 (about 110 ohm)
-* drop 0.1 V at full current.
+* Each carries 0.40 to 0.64 mA over the three corners, but is sized for 0.93 mA
+* with 0.4 V saturation margin, the most it needs when rhigh and rppd move
+* apart. R1 and R2 (about 110 ohm) drop 0.1 V at that current.
 XR1 VDD SP VSS rppd w=10u l=4u
 XMP3 OUTP GATE SP VDD sg13_hv_pmos w=200u l=0.5u ng=20 as=76p ad=76p ps=415.2u pd=415.2u
 XR2 VDD SN VSS rppd w=10u l=4u

@@ -43,6 +43,14 @@ XQR X X MID VSS npn13G2 Nx=1
 XMPD X Y Y VDD sg13_hv_pmos w=20u l=1u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
 XMPF VQB Y VSS VDD sg13_hv_pmos w=20u l=1u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
 
+* LO common-mode decoupling
+* The quad's bases draw charge at 2 f_LO, and the pins' common mode sees only
+* the 3 kohm feeds. 0.2 pF from each pin to VQB, with 1 pF on VQB, takes that
+* ripple to ground while loading the differential LO by only 0.1 pF.
+XCLP LOP VQB cap_cmim w=11.5u l=11.5u
+XCLN LON VQB cap_cmim w=11.5u l=11.5u
+XCQB VQB VSS cap_cmim w=25.8u l=25.8u
+
 * wire loads
 CWLOP LOP VSS 20f
 CWLON LON VSS 20f
