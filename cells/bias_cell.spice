@@ -1,5 +1,7 @@
 * bias_cell: channel biases from IREF
-.subckt bias_cell VDD VSS IREF ITAIL IGM IQUAD IOTA ICM VCMREF
+.subckt bias_cell VDD VSS IREF ITAIL IGM IQUAD IOTA ICM VCMREF OB OBG BO BOG
+* OB/OBG and BO/BOG are the two amplifier outputs and the gates they drive, joined
+* outside the cell so that the loops bench can open them
 
 * reference diode, long L for matching, R1 gives 0.5 V at 50 uA
 * IREF runs through R1 in the diode's source, so V(VA) = IREF R1 with no mirror error
@@ -13,7 +15,8 @@ XR2 NS2 VSS VSS rppd w=1u l=38.4u
 * PMOS reference, 10 uA a finger
 XMP1 PG PG VDD VDD sg13_hv_pmos w=50u l=2u ng=5 as=19p ad=19p ps=103.8u pd=103.8u
 
-* 20 uA outputs, two reference fingers each, 0.25 V overdrive leaves 0.5 V compliance
+* 20 uA outputs, two reference fingers each, 0.31 to 0.37 V overdrive over corners,
+* so each output needs about 0.3 V across its PMOS
 XMP2 IGM PG VDD VDD sg13_hv_pmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41.52u pd=41.52u
 XMP3 IQUAD PG VDD VDD sg13_hv_pmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41.52u pd=41.52u
 XMP4 IOTA PG VDD VDD sg13_hv_pmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41.52u pd=41.52u
@@ -31,7 +34,7 @@ XMN5 OB OA VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.7
 XC1 OB VSS cap_cmim w=26u l=26u
 
 * V(VA) forced across rhigh, 5 kohm for 100 uA, wide XMN6 keeps its Vgs low
-XMN6 TG OB VB VSS sg13_hv_nmos w=80u l=1u ng=8 as=30.4p ad=30.4p ps=166.1u pd=166.1u
+XMN6 TG OBG VB VSS sg13_hv_nmos w=80u l=1u ng=8 as=30.4p ad=30.4p ps=166.1u pd=166.1u
 XR5 VB VSS VSS rhigh w=2u l=6.89u
 
 * tail current out, 1:1, 0.4 V overdrive at 100 uA
@@ -39,46 +42,132 @@ XMP9 TG TG VDD VDD sg13_hv_pmos w=80u l=2u ng=8 as=30.4p ad=30.4p ps=166.1u pd=1
 XMP10 ITAIL TG VDD VDD sg13_hv_pmos w=80u l=2u ng=8 as=30.4p ad=30.4p ps=166.1u pd=166.1u
 
 * VCMREF bandgap, current mode
-* Q1 against eight separate Q2 gives Vt ln 8 across R7 (about 5 uA PTAT), and R6/R8
-* add Vbe/R (about 9 uA). R6 = 7 R7 was set by a corner sweep for a flat drop.
+* Q1 (XQA, 8 in parallel) against Q2 (XQB, 64) gives Vt ln 8 across R7 (about 5 uA PTAT),
+* and R6/R8 add Vbe/R (about 8 uA). R6 and R4 were set at tt, slow and fast for a flat
+* 0.8 V drop.
+* The kit draws each npn13G2's area on its own, so Q1 and Q2 are separate instances
+* to average that draw, and the amplifier and mirrors are long for the same reason.
 * XMN9 is 3x the amplifier load, so a balanced amplifier already gives the target
-* current and the systematic offset stays small. XC2 sets the dominant pole.
+* current and the systematic offset stays small. XC2 and the long XMN9 and XMN10 gates
+* set the dominant pole (about 1 MHz crossover).
 XMP11 BT PG VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-XMP12 BOA NA BT VDD sg13_hv_pmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41.52u pd=41.52u
-XMP13 BO NB BT VDD sg13_hv_pmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41.52u pd=41.52u
-XMN7 BOA BOA VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-XMN8 BO BOA VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+XMP12 BOA NA BT VDD sg13_hv_pmos w=40u l=4u ng=4 as=15.2p ad=15.2p ps=81.52u pd=81.52u
+XMP13 BO NB BT VDD sg13_hv_pmos w=40u l=4u ng=4 as=15.2p ad=15.2p ps=81.52u pd=81.52u
+XMN7 BOA BOA VSS VSS sg13_hv_nmos w=4u l=20u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+XMN8 BO BOA VSS VSS sg13_hv_nmos w=4u l=20u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 XC2 BO VSS cap_cmim w=26u l=26u
-XMN9 BD BO VSS VSS sg13_hv_nmos w=12u l=2u ng=3 as=4.56p ad=4.56p ps=26.28u pd=26.28u
-XMP14 BD BD VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-XMP15 NA BD VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-XMP16 NB BD VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-XQ1 NA NA VSS VSS npn13G2 Nx=1
-XR6 NA VSS VSS rppd w=1u l=290u
+XMN9 BD BOG VSS VSS sg13_hv_nmos w=12u l=20u ng=3 as=4.56p ad=4.56p ps=26.28u pd=26.28u
+XMP14 BD BD VDD VDD sg13_hv_pmos w=10u l=10u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+XMP15 NA BD VDD VDD sg13_hv_pmos w=10u l=10u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+XMP16 NB BD VDD VDD sg13_hv_pmos w=10u l=10u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+XR6 NA VSS VSS rppd w=1u l=309u
 XR7 NB NQ VSS rppd w=1u l=41.4u
-XQ2 NQ NQ VSS VSS npn13G2 Nx=1
-XQ3 NQ NQ VSS VSS npn13G2 Nx=1
-XQ4 NQ NQ VSS VSS npn13G2 Nx=1
-XQ5 NQ NQ VSS VSS npn13G2 Nx=1
-XQ6 NQ NQ VSS VSS npn13G2 Nx=1
-XQ7 NQ NQ VSS VSS npn13G2 Nx=1
-XQ8 NQ NQ VSS VSS npn13G2 Nx=1
-XQ9 NQ NQ VSS VSS npn13G2 Nx=1
-XR8 NB VSS VSS rppd w=1u l=290u
+XR8 NB VSS VSS rppd w=1u l=309u
+
+* Q1 and Q2, self-heating off (selft=0)
+* At these currents self-heating moves Vbe by under 0.1 mV, and with selft=1 the
+* model can stall a transient near zero current during start-up.
+XQA1 NA NA VSS VSS npn13G2 Nx=1 selft=0
+XQA2 NA NA VSS VSS npn13G2 Nx=1 selft=0
+XQA3 NA NA VSS VSS npn13G2 Nx=1 selft=0
+XQA4 NA NA VSS VSS npn13G2 Nx=1 selft=0
+XQA5 NA NA VSS VSS npn13G2 Nx=1 selft=0
+XQA6 NA NA VSS VSS npn13G2 Nx=1 selft=0
+XQA7 NA NA VSS VSS npn13G2 Nx=1 selft=0
+XQA8 NA NA VSS VSS npn13G2 Nx=1 selft=0
+XQB1 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB2 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB3 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB4 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB5 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB6 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB7 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB8 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB9 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB10 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB11 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB12 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB13 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB14 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB15 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB16 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB17 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB18 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB19 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB20 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB21 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB22 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB23 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB24 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB25 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB26 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB27 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB28 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB29 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB30 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB31 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB32 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB33 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB34 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB35 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB36 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB37 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB38 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB39 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB40 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB41 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB42 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB43 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB44 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB45 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB46 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB47 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB48 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB49 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB50 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB51 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB52 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB53 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB54 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB55 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB56 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB57 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB58 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB59 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB60 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB61 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB62 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB63 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+XQB64 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
 
 * bandgap start-up
 * The bandgap can rest for microseconds with no current, because NA and NB sit at the
-* same voltage until Q1 conducts. We push 2 uA into NA until its own current shows in XMP19.
+* same voltage until Q1 conducts. We push 2 uA into NA until XQS, half of Q1, carries
+* more than XMN11's 0.5 uA, so the branch stays on until Q1 carries about 1 uA and is
+* fully off (SW at VDD) in normal operation.
 XMP17 SI PG VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMP18 NA SW SI VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMP19 SW BD VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMN11 SW BOA VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMP19 SW SD VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMN11 SW SB VSS VSS sg13_hv_nmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+
+* XQS, half of Q1 on Q1's base, self-heating off as in Q1
+* XMN12 is a cascode from IREF that holds their Vce near one Vbe.
+XQS1 SC NA VSS VSS npn13G2 Nx=1 selft=0
+XQS2 SC NA VSS VSS npn13G2 Nx=1 selft=0
+XQS3 SC NA VSS VSS npn13G2 Nx=1 selft=0
+XQS4 SC NA VSS VSS npn13G2 Nx=1 selft=0
+XMN12 SD IREF SC VSS sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41.52u pd=41.52u
+XMP20 SD SD VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+
+* 2 uA from PG, a quarter of it into XMN11
+XMP21 SB PG VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMN13 SB SB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * VCMREF, bandgap current through rppd from VDD
 * R4 is rppd like R6 to R8, so the 0.8 V drop is a resistor ratio times Vbe and Vt.
 * XC3 ties VCMREF to VDD above a few MHz.
-XMN10 VCMREF BO VSS VSS sg13_hv_nmos w=12u l=2u ng=3 as=4.56p ad=4.56p ps=26.28u pd=26.28u
-XR4 VDD VCMREF VSS rppd w=1u l=211.2u
+XMN10 VCMREF BOG VSS VSS sg13_hv_nmos w=12u l=20u ng=3 as=4.56p ad=4.56p ps=26.28u pd=26.28u
+XR4 VDD VCMREF VSS rppd w=1u l=232.6u
 XC3 VCMREF VDD cap_cmim w=26u l=26u
 
 * wire loads
@@ -100,4 +189,7 @@ CW15 BT VSS 5f
 CW16 BD VSS 5f
 CW17 SW VSS 5f
 CW18 SI VSS 5f
+CW19 SC VSS 5f
+CW20 SD VSS 5f
+CW21 SB VSS 5f
 .ends bias_cell

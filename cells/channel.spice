@@ -3,8 +3,8 @@
 * Every loop of the channel is opened at a port pair here, driver side first, so the
 * loops bench can insert its injection sources; channel joins each pair.
 .subckt channel_open VDD VSS RFP RFN LOP LON BBP BBN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ STEERP STEERN CMP CMN OTAP OTAN CAPP CAPN CMFBO CMFBI
-xbias VDD VSS IREF itail igm iquad iota icm vcmref bias_cell
++ STEERP STEERN CMP CMN OTAP OTAN CAPP CAPN CMFBO CMFBI TAILO TAILI GAPO GAPI
+xbias VDD VSS IREF itail igm iquad iota icm vcmref TAILO TAILI GAPO GAPI bias_cell
 xgm VDD VSS RFP RFN itail igm cp cn gm_stage
 xquad VDD VSS LOP LON cp cn BBP BBN iquad switch_quad
 xcm VDD VSS BBP BBN CMP CMN vcmref icm cm_loop
@@ -28,5 +28,5 @@ cw_dacn dacn VSS 10f
 
 .subckt channel VDD VSS RFP RFN LOP LON BBP BBN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 xcore VDD VSS RFP RFN LOP LON BBP BBN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ BBP BBN BBP BBN ota_p ota_n ota_p ota_n cmfb cmfb channel_open
++ BBP BBN BBP BBN ota_p ota_n ota_p ota_n cmfb cmfb tail tail gap gap channel_open
 .ends

@@ -64,3 +64,81 @@ names the case that failed, how it was fixed and the run or test that now covers
        (2.31 V at tt, 3.3 V) through 3 kohm of rppd a pin. Stated in the README's port
        table; every bench drives the LO from a floating 100 ohm source.
      - benches/fixture.spice, used by every bench.
+
+Review of the first channel
+---------------------------
+
+The first channel was reviewed against its benches at the corners, at start-up and over
+mismatch, and the changes that followed were reviewed once more (DR7 to DR11). Figures are
+from `signoff sim` on the schematic blocks with the extracted offset core unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R7
+     - medium
+     - The vce bench read its maxima from 1 to 2 ns, inside the outputs' settling, 40 mV low
+       at ff, wcs, 3.6 V. Vbc, which is worst at 3.0 V, was not printed at all.
+     - Every junction is read over the settled 10 MHz period from 100 to 200 ns. The bench
+       prints vbc_max_v, the largest base-collector forward voltage of any npn13G2, and a
+       stretch row of the project's own (vbc_max) prints it at each corner's own supply.
+     - vce bench, rows vce_max (3.6 V) and vbc_max (own supply); DR9.
+   * - R8
+     - medium
+     - At slow and 3.0 V the stack leaves both devices forward-biased at the LO peaks. With a
+       20 mV RF input the quad's Vbc reaches 0.55 V and the gm_stage's 0.21 V (Vce 0.99 V
+       and 0.80 V), while the quad takes 1.30 to 1.33 V collector-emitter at 3.6 V.
+     - VQB is kept. Moving it down by 50 mV gives the quad 50 mV of Vbc at slow and costs
+       the same 50 mV of the 3.6 V Vce margin, which is the locked limit, and no single level
+       balances both ends because the quad is the worse device at each. Both ends are
+       printed.
+     - vce bench at each corner at 3.6 V (vce_max) and at its own supply (vbc_max); the
+       crossings run.
+   * - R11 (DR10)
+     - medium
+     - The output common mode rippled 42.5 mV peak to peak at 2 f_LO at tt, 3.6 V, the LO
+       pins 31 mV and CP/CN 141 mV. A capacitor at VQB alone cannot help, because the pins
+       reach VQB through 1.5 kohm of feed.
+     - The LO pins' common mode is decoupled at the pins: 0.2 pF from each pin to VQB and
+       1 pF from VQB to VSS. The 2 f_LO ripple is now 4.9 mV at the LO pins, 39 mV at the
+       outputs and 107 mV at CP/CN. A 0.5 pF capacitor from each output to VDD was tried
+       and left out, because it moved the common-mode loop's last unity-gain crossing above
+       500 MHz.
+     - vce bench prints ripple_out_mv, ripple_lo_mv and ripple_cpcn_mv (the 2 f_LO component
+       from quadrature integrals over 1048 cycles) at every corner.
+   * - R12
+     - low
+     - Comments that were not true: gm_stage tails are 62 fingers against 4, XMBD and XMF
+       ran at 20 and 30 uA on 80 and 100 um, and cm_loop's PMOS carry 0.40 to 0.64 mA.
+     - gm_stage comments give 15.5 and 62:4, and XMF is 120 um so both run at the same
+       density at tt. cm_loop's comment gives the current carried and the 0.93 mA sized for.
+       bias_cell's output overdrive is given as measured.
+     - Read against the operating points of the three corners.
+   * - R13 (DR4)
+     - medium
+     - cm_margin_v, the saturation margin of the common-mode PMOS, came from the idd bench,
+       which runs at tt alone.
+     - It is printed by the suppress bench, which runs at every corner: 0.52 V at tt,
+       0.56 V at slow and 0.47 V at fast.
+     - suppress bench.
+   * - R14
+     - medium
+     - Conversion gain was the thinnest margin, 21.06 dB at ff, bcs, 3.0 V, 105 C, 4 dB
+       under (2/pi) R_L / (r_e + R_E) with the cause not found.
+     - The 4 dB were found by AC and transient runs at that crossing. The gm_stage's
+       differential transconductance at 5.25 GHz was 34.0 mS, which is 29.4 ohm a side
+       against 20 ohm of r_e + R_E; the remaining 9 ohm is the npn13G2's own emitter and
+       base resistance (2.6 dB). The sine LO's finite switching costs 0.4 dB (LO doubled
+       gave +0.40 dB), the common-mode PMOS output conductance across R_L about 0.7 dB and
+       the input coupling capacitors 0.25 dB. The wire loads at CP/CN (0.03 dB), the 2 pF
+       output pole (0.09 dB) and the emitter bridge (0.08 dB for twice the capacitor) are
+       small. The gm_stage devices are now Nx=2, which halves their own resistance: 22.06 dB
+       at that crossing and 25.0 dB at tt, for 1.30 V of largest Vce at tt, 3.6 V.
+     - gain bench at every corner (row conversion_gain); the crossings run.

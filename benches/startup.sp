@@ -1,0 +1,86 @@
+dufel-servo start-up from zero charge on a supply ramp, LO static
+.include cells/channel.spice
+.param ramp=1u iref_delay=0 code=16 lo_dc=0.3
+.param iref_on={iref_delay > 0 ? ramp+iref_delay : 0}
+.param settle_from={max(ramp, iref_on)}
+.param stop={settle_from+100u}
+
+* supply ramp, sensed at the channel's VDD pin
+* The dc value is for any operating point: a bare PWL would solve it at 0 V.
+vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vsense vdd vdd_dut 0
+
+* IREF from a PMOS mirror on the ramping supply, so IREF never rises above VDD
+* Long devices hold the 1:1 copy to about a percent at every corner.
+iref_bias iref_gate 0 dc 50u pulse(0 50u {iref_on} 10n 10n 1 2)
+xmref iref_gate iref_gate vdd vdd sg13_hv_pmos w=20u l=10u ng=2 as=7.6p ad=7.6p ps=41.52u pd=41.52u
+xmout iref iref_gate vdd vdd sg13_hv_pmos w=20u l=10u ng=2 as=7.6p ad=7.6p ps=41.52u pd=41.52u
+
+* RF port, 100 ohm differential with its centre grounded
+rrfp rfp 0 50
+rrfn rfn 0 50
+
+* LO, 100 ohm differential and floating, held static
+vlo lo_sp lo_sn dc {lo_dc}
+rlop lo_sp lop 50
+rlon lo_sn lon 50
+
+* trim pins, levels on the ramping supply
+etrim0 trim_s0 0 vdd 0 {floor(code/1)-2*floor(code/2)}
+etrim1 trim_s1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+etrim2 trim_s2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
+etrim3 trim_s3 0 vdd 0 {floor(code/8)-2*floor(code/16)}
+etrim4 trim_s4 0 vdd 0 {floor(code/16)-2*floor(code/32)}
+rtrim0 trim_s0 trim0 1k
+rtrim1 trim_s1 trim1 1k
+rtrim2 trim_s2 trim2 1k
+rtrim3 trim_s3 trim3 1k
+rtrim4 trim_s4 trim4 1k
+
+xdut vdd_dut 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
+cload bbp bbn 2p
+
+* bench times in microseconds, as node voltages for the control block
+vsettle_from settle_from 0 {settle_from*1e6}
+vstop stop 0 {stop*1e6}
+
+.tran 10n {stop} 0 50n uic
+
+.control
+save bbp bbn vdd iref settle_from stop vsense#branch @n.xmout.nsg13_hv_pmos[ids]
++ @n.xdut.xcore.xbias.xmp18.nsg13_hv_pmos[ids]
++ @q.xdut.xcore.xbias.xqa1.qnpn13g2[ic] @q.xdut.xcore.xbias.xqa2.qnpn13g2[ic] @q.xdut.xcore.xbias.xqa3.qnpn13g2[ic] @q.xdut.xcore.xbias.xqa4.qnpn13g2[ic]
++ @q.xdut.xcore.xbias.xqa5.qnpn13g2[ic] @q.xdut.xcore.xbias.xqa6.qnpn13g2[ic] @q.xdut.xcore.xbias.xqa7.qnpn13g2[ic] @q.xdut.xcore.xbias.xqa8.qnpn13g2[ic]
+run
+let final = length(time)-1
+let ran_us = time[final]*1e6
+let stop_us = v(stop)[final]
+
+* A transient that stopped early prints no figure, so the row fails.
+if ran_us < stop_us-0.001
+  echo "transient stopped at $&ran_us us of $&stop_us"
+else
+  * both bands around the fixed common mode and the final supply current
+  let vcm = (v(bbp)+v(bbn))/2
+  let target = v(vdd)[final]-0.8
+  let idd = i(vsense)
+  let idd_end = idd[final]
+  let outside = (abs(vcm-target) gt 0.03) or (abs(idd-idd_end) gt 0.02*abs(idd_end))
+
+  * last sample outside either band, after the later of the ramp and IREF
+  let last_out_us = vecmax(time*outside)*1e6
+  let after_us = last_out_us-v(settle_from)[final]
+  let settle_us = (after_us+abs(after_us))/2
+  let vcm_error_mv = (vcm[final]-target)*1e3
+  let idd_ma = idd_end*1e3
+  let iref_ua = @n.xmout.nsg13_hv_pmos[ids][final]*1e6
+  let iref_above_vdd_mv = vecmax(v(iref)-v(vdd))*1e3
+
+  * Q1 is eight instances in parallel
+  let q1 = @q.xdut.xcore.xbias.xqa1.qnpn13g2[ic]+@q.xdut.xcore.xbias.xqa2.qnpn13g2[ic]+@q.xdut.xcore.xbias.xqa3.qnpn13g2[ic]+@q.xdut.xcore.xbias.xqa4.qnpn13g2[ic]
+  let q1 = q1+@q.xdut.xcore.xbias.xqa5.qnpn13g2[ic]+@q.xdut.xcore.xbias.xqa6.qnpn13g2[ic]+@q.xdut.xcore.xbias.xqa7.qnpn13g2[ic]+@q.xdut.xcore.xbias.xqa8.qnpn13g2[ic]
+  let q1_ua = q1[final]*1e6
+  let startup_ua = @n.xdut.xcore.xbias.xmp18.nsg13_hv_pmos[ids][final]*1e6
+  print settle_us vcm_error_mv idd_ma iref_ua iref_above_vdd_mv q1_ua startup_ua
+end
+.endc
