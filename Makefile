@@ -5,16 +5,17 @@ SEED ?= 1
 TEMP ?=
 VDD ?=
 
-.PHONY: test unit signoff bench trim clean
+.PHONY: test unit signoff bench trim sweep layout crossings mismatch clean
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# prints the open list first, since the run's verdict is its last line
+# prints the open list first, since each run's verdict is its last line
 signoff:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
+	signoff run signoff/core.toml
 	signoff run signoff/channel.toml
 
 bench:
@@ -22,6 +23,23 @@ bench:
 
 trim:
 	$(PYTHON) scripts/trim.py --corner $(CORNER) --seed $(SEED)
+
+# offset against every code at -40, 27 and 105 C on one part; writes doc/trim_sweep.*
+sweep:
+	$(PYTHON) scripts/sweep.py
+
+# the offset core's GDS and its picture; KLAYOUT_HOME keeps KLayout out of HOME
+layout:
+	mkdir -p build/klayout
+	KLAYOUT_HOME=build/klayout $(or $(PYTHON_EXE),$(PYTHON)) layout/offset_core.py
+
+# every bench once at the corner crossings outside CI; writes doc/crossings.md
+crossings:
+	$(PYTHON) scripts/crossings.py
+
+# the production trim on 100 mismatched parts at tt; writes doc/mismatch.md and .png
+mismatch:
+	$(PYTHON) scripts/mismatch.py
 
 clean:
 	rm -rf build spec
