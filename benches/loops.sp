@@ -6,9 +6,22 @@ dufel-servo loop gains, LO static, by voltage and current injection
 * voltage injection (v=1) and its twin a current injection (i=1), so a single
 * operating point serves both and T = (Tv Ti - 1) / (Tv + Ti + 2).
 
+* Each copy has its own RF termination and floating LO source, because copies
+* that shared the fixture's LO and RF nodes coupled to each other through the
+* quad's junction capacitances, and the common-mode loop's gain above 10 MHz
+* then depended on how many copies the deck held.
+.subckt own_ports rf_p rf_n lo_p lo_n
+rrfp rf_p 0 50
+rrfn rf_n 0 50
+vlo lo_sp lo_sn dc {lo_dc}
+rlop lo_sp lo_p 50
+rlon lo_sn lo_n 50
+.ends
+
 * offset loop, differential, at the steering drains
 .subckt open_offset vdd iref rfp rfn lop lon t0 t1 t2 t3 t4 bbp bbn params: v=0 i=0
-xc vdd 0 rfp rfn lop lon bbp bbn iref t0 t1 t2 t3 t4 sp sn bbp bbn op on op on cmfb cmfb tail tail gap gap channel_open
+xc vdd 0 rf_p rf_n lo_p lo_n bbp bbn iref t0 t1 t2 t3 t4 sp sn bbp bbn op on op on cmfb cmfb tail tail gap gap channel_open
+xports rf_p rf_n lo_p lo_n own_ports
 vinj_p bbp sp dc 0 ac {0.5*v}
 vinj_n bbn sn dc 0 ac {0.5*v} 180
 iinj_p 0 bbp dc 0 ac {0.5*i}
@@ -17,7 +30,8 @@ iinj_n 0 bbn dc 0 ac {0.5*i} 180
 
 * mixer common-mode loop, at the common-mode PMOS drains
 .subckt open_cm vdd iref rfp rfn lop lon t0 t1 t2 t3 t4 bbp bbn params: v=0 i=0
-xc vdd 0 rfp rfn lop lon bbp bbn iref t0 t1 t2 t3 t4 bbp bbn dp dn op on op on cmfb cmfb tail tail gap gap channel_open
+xc vdd 0 rf_p rf_n lo_p lo_n bbp bbn iref t0 t1 t2 t3 t4 bbp bbn dp dn op on op on cmfb cmfb tail tail gap gap channel_open
+xports rf_p rf_n lo_p lo_n own_ports
 vinj_p bbp dp dc 0 ac {0.5*v}
 vinj_n bbn dn dc 0 ac {0.5*v}
 iinj_p 0 bbp dc 0 ac {0.5*i}
@@ -26,14 +40,16 @@ iinj_n 0 bbn dc 0 ac {0.5*i}
 
 * OTA common-mode feedback
 .subckt open_cmfb vdd iref rfp rfn lop lon t0 t1 t2 t3 t4 bbp bbn params: v=0 i=0
-xc vdd 0 rfp rfn lop lon bbp bbn iref t0 t1 t2 t3 t4 bbp bbn bbp bbn op on op on drive sense tail tail gap gap channel_open
+xc vdd 0 rf_p rf_n lo_p lo_n bbp bbn iref t0 t1 t2 t3 t4 bbp bbn bbp bbn op on op on drive sense tail tail gap gap channel_open
+xports rf_p rf_n lo_p lo_n own_ports
 vinj sense drive dc 0 ac {v}
 iinj 0 sense dc 0 ac {i}
 .ends
 
 * OTA loop around its integrating capacitors, differential
 .subckt open_integrator vdd iref rfp rfn lop lon t0 t1 t2 t3 t4 bbp bbn params: v=0 i=0
-xc vdd 0 rfp rfn lop lon bbp bbn iref t0 t1 t2 t3 t4 bbp bbn bbp bbn op on cp cn cmfb cmfb tail tail gap gap channel_open
+xc vdd 0 rf_p rf_n lo_p lo_n bbp bbn iref t0 t1 t2 t3 t4 bbp bbn bbp bbn op on cp cn cmfb cmfb tail tail gap gap channel_open
+xports rf_p rf_n lo_p lo_n own_ports
 vinj_p cp op dc 0 ac {0.5*v}
 vinj_n cn on dc 0 ac {0.5*v} 180
 iinj_p 0 cp dc 0 ac {0.5*i}
@@ -42,14 +58,16 @@ iinj_n 0 cn dc 0 ac {0.5*i} 180
 
 * bias cell tail-current amplifier, at the gate of its follower
 .subckt open_tail vdd iref rfp rfn lop lon t0 t1 t2 t3 t4 bbp bbn params: v=0 i=0
-xc vdd 0 rfp rfn lop lon bbp bbn iref t0 t1 t2 t3 t4 bbp bbn bbp bbn op on op on cmfb cmfb drive sense gap gap channel_open
+xc vdd 0 rf_p rf_n lo_p lo_n bbp bbn iref t0 t1 t2 t3 t4 bbp bbn bbp bbn op on op on cmfb cmfb drive sense gap gap channel_open
+xports rf_p rf_n lo_p lo_n own_ports
 vinj sense drive dc 0 ac {v}
 iinj 0 sense dc 0 ac {i}
 .ends
 
 * bias cell bandgap amplifier, at the gates of its current sinks
 .subckt open_bandgap vdd iref rfp rfn lop lon t0 t1 t2 t3 t4 bbp bbn params: v=0 i=0
-xc vdd 0 rfp rfn lop lon bbp bbn iref t0 t1 t2 t3 t4 bbp bbn bbp bbn op on op on cmfb cmfb tail tail drive sense channel_open
+xc vdd 0 rf_p rf_n lo_p lo_n bbp bbn iref t0 t1 t2 t3 t4 bbp bbn bbp bbn op on op on cmfb cmfb tail tail drive sense channel_open
+xports rf_p rf_n lo_p lo_n own_ports
 vinj sense drive dc 0 ac {v}
 iinj 0 sense dc 0 ac {i}
 .ends
