@@ -64,81 +64,81 @@ XR6 NA VSS VSS rppd w=1u l=309u
 XR7 NB NQ VSS rppd w=1u l=41.4u
 XR8 NB VSS VSS rppd w=1u l=309u
 
-* Q1 and Q2, self-heating off (selft=0)
-* At these currents self-heating moves Vbe by under 0.1 mV, and with selft=1 the
-* model can stall a transient near zero current during start-up.
-XQA1 NA NA VSS VSS npn13G2 Nx=1 selft=0
-XQA2 NA NA VSS VSS npn13G2 Nx=1 selft=0
-XQA3 NA NA VSS VSS npn13G2 Nx=1 selft=0
-XQA4 NA NA VSS VSS npn13G2 Nx=1 selft=0
-XQA5 NA NA VSS VSS npn13G2 Nx=1 selft=0
-XQA6 NA NA VSS VSS npn13G2 Nx=1 selft=0
-XQA7 NA NA VSS VSS npn13G2 Nx=1 selft=0
-XQA8 NA NA VSS VSS npn13G2 Nx=1 selft=0
-XQB1 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB2 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB3 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB4 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB5 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB6 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB7 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB8 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB9 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB10 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB11 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB12 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB13 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB14 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB15 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB16 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB17 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB18 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB19 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB20 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB21 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB22 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB23 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB24 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB25 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB26 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB27 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB28 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB29 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB30 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB31 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB32 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB33 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB34 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB35 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB36 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB37 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB38 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB39 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB40 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB41 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB42 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB43 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB44 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB45 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB46 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB47 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB48 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB49 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB50 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB51 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB52 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB53 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB54 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB55 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB56 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB57 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB58 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB59 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB60 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB61 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB62 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB63 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
-XQB64 NQ NQ VSS VSS npn13G2 Nx=1 selft=0
+* Q1 and Q2
+* Self-heating stays on here. With selft=0 on all 72 instances the operating
+* point at 3.0 V, 105 C failed on slow parts (singular internal collector nodes).
+XQA1 NA NA VSS VSS npn13G2 Nx=1
+XQA2 NA NA VSS VSS npn13G2 Nx=1
+XQA3 NA NA VSS VSS npn13G2 Nx=1
+XQA4 NA NA VSS VSS npn13G2 Nx=1
+XQA5 NA NA VSS VSS npn13G2 Nx=1
+XQA6 NA NA VSS VSS npn13G2 Nx=1
+XQA7 NA NA VSS VSS npn13G2 Nx=1
+XQA8 NA NA VSS VSS npn13G2 Nx=1
+XQB1 NQ NQ VSS VSS npn13G2 Nx=1
+XQB2 NQ NQ VSS VSS npn13G2 Nx=1
+XQB3 NQ NQ VSS VSS npn13G2 Nx=1
+XQB4 NQ NQ VSS VSS npn13G2 Nx=1
+XQB5 NQ NQ VSS VSS npn13G2 Nx=1
+XQB6 NQ NQ VSS VSS npn13G2 Nx=1
+XQB7 NQ NQ VSS VSS npn13G2 Nx=1
+XQB8 NQ NQ VSS VSS npn13G2 Nx=1
+XQB9 NQ NQ VSS VSS npn13G2 Nx=1
+XQB10 NQ NQ VSS VSS npn13G2 Nx=1
+XQB11 NQ NQ VSS VSS npn13G2 Nx=1
+XQB12 NQ NQ VSS VSS npn13G2 Nx=1
+XQB13 NQ NQ VSS VSS npn13G2 Nx=1
+XQB14 NQ NQ VSS VSS npn13G2 Nx=1
+XQB15 NQ NQ VSS VSS npn13G2 Nx=1
+XQB16 NQ NQ VSS VSS npn13G2 Nx=1
+XQB17 NQ NQ VSS VSS npn13G2 Nx=1
+XQB18 NQ NQ VSS VSS npn13G2 Nx=1
+XQB19 NQ NQ VSS VSS npn13G2 Nx=1
+XQB20 NQ NQ VSS VSS npn13G2 Nx=1
+XQB21 NQ NQ VSS VSS npn13G2 Nx=1
+XQB22 NQ NQ VSS VSS npn13G2 Nx=1
+XQB23 NQ NQ VSS VSS npn13G2 Nx=1
+XQB24 NQ NQ VSS VSS npn13G2 Nx=1
+XQB25 NQ NQ VSS VSS npn13G2 Nx=1
+XQB26 NQ NQ VSS VSS npn13G2 Nx=1
+XQB27 NQ NQ VSS VSS npn13G2 Nx=1
+XQB28 NQ NQ VSS VSS npn13G2 Nx=1
+XQB29 NQ NQ VSS VSS npn13G2 Nx=1
+XQB30 NQ NQ VSS VSS npn13G2 Nx=1
+XQB31 NQ NQ VSS VSS npn13G2 Nx=1
+XQB32 NQ NQ VSS VSS npn13G2 Nx=1
+XQB33 NQ NQ VSS VSS npn13G2 Nx=1
+XQB34 NQ NQ VSS VSS npn13G2 Nx=1
+XQB35 NQ NQ VSS VSS npn13G2 Nx=1
+XQB36 NQ NQ VSS VSS npn13G2 Nx=1
+XQB37 NQ NQ VSS VSS npn13G2 Nx=1
+XQB38 NQ NQ VSS VSS npn13G2 Nx=1
+XQB39 NQ NQ VSS VSS npn13G2 Nx=1
+XQB40 NQ NQ VSS VSS npn13G2 Nx=1
+XQB41 NQ NQ VSS VSS npn13G2 Nx=1
+XQB42 NQ NQ VSS VSS npn13G2 Nx=1
+XQB43 NQ NQ VSS VSS npn13G2 Nx=1
+XQB44 NQ NQ VSS VSS npn13G2 Nx=1
+XQB45 NQ NQ VSS VSS npn13G2 Nx=1
+XQB46 NQ NQ VSS VSS npn13G2 Nx=1
+XQB47 NQ NQ VSS VSS npn13G2 Nx=1
+XQB48 NQ NQ VSS VSS npn13G2 Nx=1
+XQB49 NQ NQ VSS VSS npn13G2 Nx=1
+XQB50 NQ NQ VSS VSS npn13G2 Nx=1
+XQB51 NQ NQ VSS VSS npn13G2 Nx=1
+XQB52 NQ NQ VSS VSS npn13G2 Nx=1
+XQB53 NQ NQ VSS VSS npn13G2 Nx=1
+XQB54 NQ NQ VSS VSS npn13G2 Nx=1
+XQB55 NQ NQ VSS VSS npn13G2 Nx=1
+XQB56 NQ NQ VSS VSS npn13G2 Nx=1
+XQB57 NQ NQ VSS VSS npn13G2 Nx=1
+XQB58 NQ NQ VSS VSS npn13G2 Nx=1
+XQB59 NQ NQ VSS VSS npn13G2 Nx=1
+XQB60 NQ NQ VSS VSS npn13G2 Nx=1
+XQB61 NQ NQ VSS VSS npn13G2 Nx=1
+XQB62 NQ NQ VSS VSS npn13G2 Nx=1
+XQB63 NQ NQ VSS VSS npn13G2 Nx=1
+XQB64 NQ NQ VSS VSS npn13G2 Nx=1
 
 * bandgap start-up
 * The bandgap can rest for microseconds with no current, because NA and NB sit at the
@@ -150,7 +150,9 @@ XMP18 NA SW SI VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.7
 XMP19 SW SD VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMN11 SW SB VSS VSS sg13_hv_nmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
-* XQS, half of Q1 on Q1's base, self-heating off as in Q1
+* XQS, half of Q1 on Q1's base, self-heating off (selft=0)
+* Self-heating can stall a transient near zero current, which is where XQS
+* must decide during the ramp; at these currents it moves Vbe by under 0.1 mV.
 * XMN12 is a cascode from IREF that holds their Vce near one Vbe.
 XQS1 SC NA VSS VSS npn13G2 Nx=1 selft=0
 XQS2 SC NA VSS VSS npn13G2 Nx=1 selft=0

@@ -101,6 +101,30 @@ otherwise.
        printed.
      - vce bench at each corner at 3.6 V (vce_max) and at its own supply (vbc_max); the
        crossings run.
+   * - R9 (DR7, DR8, DR11)
+     - high
+     - The bandgap's start-up branch mirrored the whole core current and turned off before Q1
+       conducted, so on a 100 us ramp the core could rest with Q1 to Q9 off, and sample 1
+       stayed dead at every corner. A start-up figure judged against its own run's `op`
+       would pass a dead bandgap (DR7), a figure taken from the end of the ramp goes negative
+       on a slow ramp (DR8), and the fixture's ideal IREF rises before VDD (DR11).
+     - The start-up branch is held on until half of Q1 (XQS) carries more than a fixed
+       0.5 uA, and is off (pA) afterwards. The startup bench judges the output common mode
+       against the fixed VDD - 0.8 V (30 mV) and the supply current against its value
+       100 us after the ramp (2%), takes the last exit from either band and prints zero when
+       both hold before the ramp ends. IREF comes from a bench PMOS mirror on the ramping
+       supply, and one stretch row has IREF 10 us after VDD.
+     - startup bench, rows bias_startup (1 and 100 us ramps, 10 samples a corner) and
+       bias_startup_late_iref; a copy with the start-up branch held on printed 100 us.
+   * - R10
+     - high
+     - The trim step drifted +0.14 mV a code at 105 C and -0.10 mV a code at -40 C, because
+       the DAC units copied the tail current while gm1 falls with mobility, so a part 13
+       codes from mid moved 1.9 mV hot.
+     - The unit current is gm of an input-pair replica (same device, length and density)
+       times a fixed 75 mV across rppd. The step moves -1.3% at -40 C and +2.1% at 105 C,
+       and the part 13 codes from mid moves 0.17 mV hot.
+     - make sweep (doc/trim_sweep.md), rows residual_offset and residual_offset_typ.
    * - R11 (DR10)
      - medium
      - The output common mode rippled 42.5 mV peak to peak at 2 f_LO at tt, 3.6 V, the LO
@@ -142,3 +166,10 @@ otherwise.
        small. The gm_stage devices are now Nx=2, which halves their own resistance: 22.06 dB
        at that crossing and 25.0 dB at tt, for 1.30 V of largest Vce at tt, 3.6 V.
      - gain bench at every corner (row conversion_gain); the crossings run.
+   * - R15
+     - medium
+     - The loops bench's copies shared the fixture's LO and RF nodes, so they coupled through
+       the quads and the LO feeds, and the mixer's common-mode margin read -215 deg at slow
+       with twelve copies while a common-mode step settled cleanly.
+     - Each copy has its own RF termination and floating LO source.
+     - loops bench, every margin row.

@@ -62,4 +62,56 @@ name (op3.plus_injected) in the last plot.
 
 ## Loops bench: operating point of twelve channels stalls
 With the two bias-cell loops added, the loops bench holds twelve copies of the channel, and its
-operating point at slow sat in dynamic gmin stepping for over 15 minutes.
+operating point at slow sat in dynamic gmin stepping for over 15 minutes. Fix: `.options
+rshunt=1e12` in the deck, which leaves every margin within 0.02 deg.
+
+## Loops bench: copies coupled through the fixture's LO and RF nodes
+With twelve copies, the mixer's common-mode loop read -215 deg of margin at slow and -211 deg at
+fast, with a notch near 20 MHz and a second 0 dB crossing near 90 MHz, while a common-mode current
+step on one channel at slow settled in 5 ns with 5% overshoot. Every copy had its LO pins and RF
+port on the fixture's shared nodes, so the copies coupled through the quads' junction
+capacitances and the 3 kohm LO feeds, and the result depended on how many copies the deck held
+(78.8 deg at fast with eight). Fix: each copy has its own RF termination and floating LO source
+(71.9, 63.7 and 78.9 deg at tt, slow and fast). Before this was found, the loop was opened at
+the PMOS gates instead of the drains, which gave a loop gain of the wrong sign at DC from the
+same coupling; that change was dropped.
+
+## bias_cell: start-up branch turned off too early
+XMP19 mirrored the whole bandgap core current, so the R6/R8 current switched the start-up branch
+off while Q1 was still off, and on a 100 us ramp sample 1 stayed dead at every corner (VCMREF
+near VDD). Fix: four npn13G2 (XQS, half of Q1) on Q1's base, cascoded from IREF, are compared
+against a fixed 0.5 uA, so the branch stays on until Q1 carries about 1 uA and is off (pA)
+afterwards.
+
+## bias_cell: VCMREF spread against the 30 mV start-up band
+The first bandgap gave 27.6 mV sigma on VCMREF, from one Q1 instance (the kit draws 10% of area
+per instance), 2.7 mV of amplifier offset and short mirrors. Fix: Q1 is 8 instances and Q2 64,
+the amplifier and mirrors are long, and R4, R6 and R8 were set at the three corners (7.6, 6.5
+and 9.2 mV sigma at tt, slow and fast over 20 samples of an operating-point bench). Q2 banks of
+128, or 64 with Nx=2 or 4, made the slow operating point fail in 1 to 4 of 20 samples.
+
+## bias_cell: operating point at 105 C with self-heating off
+With selft=0 on the eight Q1 and 64 Q2 instances, the trim's operating point at 3.0 V, 105 C
+failed on two of three slow samples (a singular matrix at the devices' internal collector
+nodes, then a failed transient op). Fix: Q1 and Q2 keep the model's self-heating, and only the
+start-up sense devices XQS, which must track Q1 at microamperes during the ramp, have selft=0.
+
+## trim_dac: step drifted with temperature
+The unit currents copied the OTA tail, which comes from IREF and is flat over temperature,
+while gm1 falls with mobility, so the step moved -17% at -40 C and +24% at 105 C (0.148 mV a
+code hot). Fix: the unit current is gm of an input-pair replica at the same density times a
+fixed 75 mV, so the step moves -1.3% and +2.1% (sweep on one part at tt). The replica's own
+mismatch gives the step a 3 to 4% sigma, and across process it follows rppd by about 9%.
+
+## trim_dac: operating points fell back to transient op at -40 C
+With the replica, the unit-current node could swing to VDD during Newton steps, so all 33 units
+pulled DACP and DACN down, and operating points at -40 C fell back to transient op 11 times in
+9 samples. Fix: the clamp XMCL keeps that node below about 2 V and carries under 2e-8 of the
+diode current in operation.
+
+## offset_core layout: off-grid vias and coupling onto the CMFB
+Fingers of 6.75 um put via rows off the 5 nm grid (rule 3.1); every drawn coordinate is now
+snapped to 5 nm. Placing the capacitor block over the device rows cut the area from 30854 to
+17582 um2 but coupled the OTA outputs' plates onto the CMFB gates, and the extracted CMFB margin
+at tt fell from 72.2 to 68.6 deg. The first-stage loads and CMFB diodes were moved out from
+under those plates and VTAIL away from OTAP (70.2 deg).
