@@ -6,7 +6,7 @@
 * reference and bias line
 XMREF IOTA IOTA VSS VSS sg13_hv_nmos w=10u l=5u ng=2 as=3.8p ad=1.9p ps=21.52u pd=10.76u $ 20 uA, two 10 uA units
 XRFILT IOTA VTAIL VSS rppd w=1u l=11.775u b=5 $ 20k, six segments
-XCFILT VTAIL VSS cap_cmim w=25.8u l=25.8u $ 1 pF, keeps DAC switching off the tail gate
+XCFILT VTAIL VSS cap_cmim w=25.8u l=25.8u $ 1 pF, filters the tail gate line, which also runs to the trim DAC
 
 * input resistors and integrating capacitors
 XRINP BBP INP VSS rhigh w=1u l=14.66u b=11 $ 280k, twelve segments
