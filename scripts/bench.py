@@ -5,7 +5,7 @@ import argparse
 import subprocess
 import sys
 
-BENCHES = ["suppress", "gain", "flat", "loops", "idd", "vce", "leak", "noise"]
+BENCHES = ["suppress", "gain", "flat", "loops", "idd", "vce", "leak", "noise", "startup"]
 
 
 def main():
