@@ -43,3 +43,20 @@ def spiceinit(folder):
     lines += [f"osdi {path}" for path in sorted((kit() / "osdi").glob("*.osdi"))]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
+
+
+def channel_deck(path, title, header, netlist):
+    """One channel in its bench fixture, for the trim and the sweep, which drive it through alter."""
+    text = "\n".join([
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/cells/channel.spice",
+        f".include {ROOT}/benches/fixture.spice",
+        "xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel",
+        ".options reltol=1e-6 vntol=1e-9 abstol=1e-12 itl1=400 rshunt=1e12",
+        ".end",
+    ])
+    path = Path(path)
+    path.write_text(text + "\n")
+    return path

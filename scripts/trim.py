@@ -13,22 +13,7 @@ from dufel.ngspice import Session, SpiceError  # noqa: E402
 from dufel.search import TrimError  # noqa: E402
 
 ROOT = corners.ROOT
-
-
-def deck(folder, header, netlist):
-    text = "\n".join([
-        "* dufel-servo production trim",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/cells/channel.spice",
-        f".include {ROOT}/benches/fixture.spice",
-        "xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel",
-        ".options reltol=1e-6 vntol=1e-9 abstol=1e-12 itl1=400 rshunt=1e12",
-        ".end",
-    ])
-    path = Path(folder) / "trim.sp"
-    path.write_text(text + "\n")
-    return path
+TITLE = "dufel-servo production trim"
 
 
 def main():
@@ -40,7 +25,7 @@ def main():
 
     if args.signoff:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        path = deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        path = corners.channel_deck(folder / "trim.sp", TITLE, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         own = (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
         env = None
     else:
@@ -49,7 +34,7 @@ def main():
         text, corner = corners.header(args.corner, args.seed)
         (folder / "header.spice").write_text(text)
         (folder / "cells.spice").write_text(corners.netlist())
-        path = deck(folder, folder / "header.spice", folder / "cells.spice")
+        path = corners.channel_deck(folder / "trim.sp", TITLE, folder / "header.spice", folder / "cells.spice")
         own = (float(corner["vdd"]), float(corner["temp"]))
         env = corners.spiceinit(folder)
         print(f"* corner {args.corner}, mismatch seed {args.seed}")
