@@ -24,35 +24,65 @@ trim code at 27 C and 3.3 V, and the code is then held over 3.0 to 3.6 V and -40
 
 ## Results
 
-Every figure below is from the schematic (transistors, junction areas and estimated wire
-loads; no block is drawn yet) and from one run of `signoff run signoff/channel.toml` on
-2026-12-22, at the corners tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C) and fast
-(ff, bcs passives, 3.6 V, 105 C). The worst corner is given. Mismatch rows use 10 fixed-seed
-samples a corner.
+The figures below are from one run of `make test` (both `signoff run` configurations) on a
+clean clone on 2026-12-22, at the corners tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V,
+-40 C) and fast (ff, bcs passives, 3.6 V, 105 C). The offset core is drawn and every channel
+bench simulates its extraction (capacitance only). The other five blocks are schematics with
+junction areas and estimated wire loads, so signoff labels the channel's figures "schematic".
+The worst corner is given. Mismatch rows use 10 fixed-seed samples a corner.
 
-| Row | Limit | Figure | Run, view |
+| Row | Limit | Figure | Bench, view |
 |---|---|---|---|
-| residual offset after trim, code held over supply and temperature | at most 2 mV | 0.85 mV (tt, sample 9) | trim, schematic; extracted core not yet drawn |
-| same, typical process alone | at most 2 mV | 0.85 mV | trim, schematic |
-| offset before trim, printed | none | up to 2.27 mV (fast) | trim, schematic |
-| suppression of a 20 mV load-mismatch offset | at least 40 dB | 82.4 dB (fast) | suppress, schematic |
-| conversion gain, 5.25 GHz to 10 MHz, 2 pF | at least 20 dB | 21.1 dB (fast) | gain, schematic |
-| baseband flatness, 312.5 kHz against 10 MHz | at most 1 dB | 0.43 dB (slow) | flat, schematic; extracted core not yet drawn |
-| largest npn13G2 collector-emitter at 3.6 V | at most 1.5 V | 1.31 V (fast) | vce, schematic |
-| phase margin, offset loop | at least 55 deg | 89.8 deg (slow) | loops, schematic; extracted core not yet drawn |
-| phase margin, mixer common-mode loop | at least 45 deg | 54.5 deg (slow) | loops, schematic; extracted core not yet drawn |
-| phase margin, OTA common-mode feedback | at least 45 deg | 62.5 deg (fast) | loops, schematic; extracted core not yet drawn |
-| phase margin, integrator loop | at least 45 deg | 65.0 deg (fast) | loops, schematic |
-| supply current at typical, 3.3 V | at most 6 mA | 4.08 mA | idd, schematic |
+| residual offset after trim, code held over supply and temperature | at most 2 mV | 0.31 mV (tt, sample 6; 30 parts) | trim, extracted core |
+| same, typical process alone | at most 2 mV | 0.31 mV (10 parts) | trim, extracted core |
+| offset before trim, printed | none | up to 1.75 mV | trim, extracted core |
+| suppression of a 20 mV load-mismatch offset | at least 40 dB | 82.4 dB (fast) | suppress, extracted core |
+| suppression of +50 and -50 mV, the smaller | at least 40 dB | 82.2 dB (fast) | suppress, extracted core |
+| conversion gain, 5.25 GHz to 10 MHz, 2 pF | at least 20 dB | 22.1 dB (fast) | gain, extracted core |
+| baseband flatness, 312.5 kHz against 10 MHz | at most 1 dB | 0.43 dB (slow) | flat, extracted core |
+| largest npn13G2 collector-emitter at 3.6 V | at most 1.5 V | 1.33 V (fast) | vce, schematic blocks |
+| largest npn13G2 base-collector forward voltage, own supply (printed) | none | 0.55 V (slow, 3.0 V) | vce, schematic blocks |
+| phase margin, offset loop | at least 55 deg | 89.8 deg (slow) | loops, extracted core |
+| phase margin, mixer common-mode loop | at least 45 deg | 63.7 deg (slow) | loops, extracted core |
+| phase margin, OTA common-mode feedback | at least 45 deg | 60.2 deg (fast) | loops, extracted core |
+| phase margin, OTA common-mode feedback, core alone | at least 45 deg | 59.9 deg (fast) | core, extracted (signoff/core.toml) |
+| phase margin, integrator loop | at least 45 deg | 61.9 deg (fast) | loops, extracted core |
+| phase margin, bias tail amplifier | at least 45 deg | 86.5 deg (slow) | loops, schematic |
+| phase margin, bias bandgap amplifier | at least 45 deg | 61.6 deg (slow) | loops, schematic |
+| start-up on 1 and 100 us ramps, 10 parts a corner | at most 10 us | unmet: 100 us (fast, sample 6, outputs 33 mV low); at most 0.94 us elsewhere | startup, schematic |
+| start-up with IREF 10 us after VDD (stretch) | none | up to 1.57 us; 3 of 10 fast runs stop with a timestep error | startup, schematic |
+| supply current at typical, 3.3 V | at most 6 mA | 4.11 mA | idd, extracted core |
 | model high-pass corner against transistors | within 15% | not built | model, unmet |
-| LO leakage offset (stretch, printed) | none | 1.58 mV at tt | leak, schematic |
-| loop noise penalty at 1 MHz (stretch) | at most 0.5 dB | 0.26 dB (slow), a .noise estimate | noise, schematic |
+| LO leakage offset (stretch, printed) | none | 2.03 mV at tt | leak, extracted core |
+| loop noise penalty at 1 MHz (stretch) | at most 0.5 dB | 0.25 dB (slow), a .noise estimate | noise, extracted core |
 | power-up settling (stretch) | at most 50 us | not built | settle, model, unmet |
 
-The OTA's open-loop DC gain is printed by the loops bench (ota_gain_db, 95.5 dB at fast) and
-the common-mode PMOS saturation margin by the idd bench (cm_margin_v, 0.47 V at fast). What is
-not met or not built yet is listed, with its reason, in signoff/pending. A .noise figure from
-this kit is an estimate, since the kit's rhigh and sg13_hv noise models are known to be weak.
+The OTA's open-loop DC gain is printed by the loops bench (ota_gain_db) and the common-mode PMOS
+saturation margin by the suppress bench at every corner (cm_margin_v). The vce bench also prints
+the 2 f_LO common-mode ripple at the outputs, the LO pins and CP/CN. A .noise figure from this kit
+is an estimate, since the kit's rhigh and sg13_hv noise models are known to be weak. What is not
+met or not built yet is listed, with its reason, in signoff/pending, which `make test` prints
+before the runs.
+
+Records made outside CI, each by its make target and committed with its generator:
+
+| Record | Target | Result |
+|---|---|---|
+| every bench at eight corner crossings (doc/crossings.md) | `make crossings` | every row met; largest Vce 1.39 V (ss, wcs, 3.0 V, 105 C, run at 3.6 V); smallest gain 22.1 dB |
+| trim of 100 mismatched parts at tt (doc/mismatch.md) | `make mismatch` | worst residual 0.41 mV; 0.94 mV sigma before trim |
+| offset against all 32 codes at -40, 27 and 105 C on one part (doc/trim_sweep.md) | `make sweep` | step 0.589, 0.596 and 0.608 mV a code |
+
+## The drawn offset core
+
+The offset core (integrator OTA, its common-mode feedback and the steering pair) is drawn by
+layout/offset_core.py, a klayout.db script that places the kit's PCells and wires them with
+explicit paths. `make layout` writes build/gds/offset_core.gds, which is never committed. The
+input pair is split into four quarters in an ABBA row, and the loads, Miller networks, steering
+pair, R_in and C_int are matched pairs side by side. The capacitors lie over the device rows.
+The cell is 231.6 x 75.9 um. signoff/core.toml checks DRC, LVS and extraction and holds the
+CMFB phase margin on the extracted core alone (bench core).
+
+![offset core layout](doc/offset_core_layout.png)
 
 ## Ports
 
@@ -60,7 +90,7 @@ this kit is an estimate, since the kit's rhigh and sg13_hv noise models are know
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | RFP, RFN | in | 5.15 to 5.35 GHz from a 100 ohm differential source, AC-coupled on chip (2 pF) |
-| LOP, LON | in | 600 mV peak-to-peak differential from 100 ohm. The LO source must float at DC: the channel sets the LO common mode to VQB, 2.31 V at tt and 3.3 V (2.05 to 2.54 V over corners and supply), through 3 kohm of rppd on each pin. A source that forces its own common mode moves the quad's operating point and is not supported |
+| LOP, LON | in | 600 mV peak-to-peak differential from 100 ohm. The LO source must float at DC: the channel sets the LO common mode to VQB, 2.31 V at tt and 3.3 V (2.05 to 2.54 V over corners and supply), through 3 kohm of rppd on each pin. A source that forces its own common mode moves the quad's operating point and is not supported. Each pin also has 0.2 pF to VQB, which is decoupled by 1 pF, to hold the pins' common mode at 2 f_LO |
 | BBP, BBN | out | baseband, common mode VDD - 0.8 V, for a 2 pF differential load |
 | IREF | in | 50 uA sunk into the channel, constant over temperature |
 | TRIM0 to TRIM4 | in | static CMOS levels, 0 or VDD; TRIM4 is the MSB, code 16 (10000) applies no correction, and the output offset rises by about 0.625 mV a code |
@@ -71,6 +101,10 @@ this kit is an estimate, since the kit's rhigh and sg13_hv noise models are know
 make trim CORNER=tt SEED=1     # production trim of one mismatched channel: code, offset before and after
 make test                      # unit tests, then the whole sign-off run, as CI does
 make bench CORNER=slow TEMP=-40 VDD=3.0   # the transistor benches at one corner
+make layout                    # the offset core's GDS and its picture
+make sweep                     # offset against every trim code at three temperatures
+make crossings                 # every bench at the corner crossings, about 30 minutes on 8 cores
+make mismatch                  # the trim on 100 mismatched parts at tt
 ```
 
 The production trim reads V(BBP) - V(BBN) with the RF port terminated in 100 ohm and the LO
@@ -82,8 +116,12 @@ and reads the first code again to prove that the part did not change.
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with pytest, and
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module
+($PYTHON_EXE), Python 3.11 with pytest and matplotlib, and
 `signoff`, the sign-off command installed on the machine. `signoff run signoff/channel.toml`
-judges every row of the specification at every corner; its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list. .ci/run installs what the project uses and runs `make test`.
+judges every row of the specification at every corner, and `signoff run signoff/core.toml`
+judges the drawn core. Each run's last line is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list. .ci/run installs what the
+project uses and runs `make test`, which builds the layout from source first. That run took about 17 minutes on 8 cores (the channel's spec check 916 s, the core's run 10 s).
+
+The channel has no on-chip logic (the trim bits are pins), so there is no logic bench or flow.

@@ -115,3 +115,14 @@ snapped to 5 nm. Placing the capacitor block over the device rows cut the area f
 17582 um2 but coupled the OTA outputs' plates onto the CMFB gates, and the extracted CMFB margin
 at tt fell from 72.2 to 68.6 deg. The first-stage loads and CMFB diodes were moved out from
 under those plates and VTAIL away from OTAP (70.2 deg).
+
+## startup bench: late IREF at fast stops on a timestep error
+With IREF arriving 10 us after VDD, 3 of 10 runs at fast stop with "timestep too small" in the
+quad's npn13G2 (XQR, or XQ4 with XQR's self-heating off) as IREF arrives at 11 us. The stretch
+row bias_startup_late_iref prints no figure for those runs. Not fixed yet.
+
+## bias_cell: VCMREF mismatch at fast against the start-up band
+In the sign-off run, sample 6 of 10 at fast settles with the outputs 33 mV below VDD - 0.8 V on
+both ramps, outside the 30 mV band of row bias_startup, although its start-up completes in under
+1 us. The bandgap's VCMREF spread (about 9 mV sigma at fast) is the cause. This is the first
+recorded attempt at the row; it stays in signoff/pending.
