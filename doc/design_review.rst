@@ -94,7 +94,8 @@ otherwise.
      - medium
      - At slow and 3.0 V the stack leaves both devices forward-biased at the LO peaks. With a
        20 mV RF input the quad's Vbc reaches 0.55 V and the gm_stage's 0.21 V (Vce 0.99 V
-       and 0.80 V), while the quad takes 1.30 to 1.33 V collector-emitter at 3.6 V.
+       and 0.80 V), while the quad takes up to 1.33 V collector-emitter at 3.6 V at the corners
+       and 1.39 V at the crossings.
      - VQB is kept. Moving it down by 50 mV gives the quad 50 mV of Vbc at slow and costs
        the same 50 mV of the 3.6 V Vce margin, which is the locked limit, and no single level
        balances both ends because the quad is the worse device at each. Both ends are
@@ -150,7 +151,7 @@ otherwise.
      - cm_margin_v, the saturation margin of the common-mode PMOS, came from the idd bench,
        which runs at tt alone.
      - It is printed by the suppress bench, which runs at every corner: 0.52 V at tt,
-       0.56 V at slow and 0.47 V at fast.
+       0.56 V at slow and 0.46 V at fast (sign-off run).
      - suppress bench.
    * - R14
      - medium
