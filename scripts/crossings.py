@@ -43,6 +43,7 @@ def configuration():
 
 def simulate(config, name, benches, samples):
     folder = OUT / name / f"samples{samples}"
+    folder.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches, "--corner", name,
                "--samples", str(samples), "-j", "1", "--out", str(folder.relative_to(ROOT))]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
