@@ -42,27 +42,34 @@ XMP9 TG TG VDD VDD sg13_hv_pmos w=80u l=2u ng=8 as=30.4p ad=30.4p ps=166.1u pd=1
 XMP10 ITAIL TG VDD VDD sg13_hv_pmos w=80u l=2u ng=8 as=30.4p ad=30.4p ps=166.1u pd=166.1u
 
 * VCMREF bandgap, current mode
-* Q1 (XQA, 8 in parallel) against Q2 (XQB, 64) gives Vt ln 8 across R7 (about 5 uA PTAT),
-* and R6/R8 add Vbe/R (about 8 uA). R6 and R4 were set at tt, slow and fast for a flat
-* 0.8 V drop.
-* The kit draws each npn13G2's area on its own, so Q1 and Q2 are separate instances
-* to average that draw, and the amplifier and mirrors are long for the same reason.
+* Q1 (XQA, 8 in parallel) carries 8x Q2's current (XQB, 64), so Vt ln 64 lies across R7
+* (about 5 uA PTAT), and R6/R8 add Vbe/R (about 8 uA in Q2's branch, 8x that in Q1's).
+* R7 and R4 were set at tt, slow and fast for a flat 0.8 V drop from -40 to 105 C.
+* The kit draws each npn13G2's area on its own (10% sigma an instance), so Q1 and Q2 are
+* separate instances to average that draw. The 8:1 current ratio doubles the PTAT
+* voltage over the earlier 1:1 cell, which halves what the area draw and the amplifier's
+* offset move VCMREF (9.3 to 5.0 mV sigma at fast, 30 bias-cell samples).
 * XMN9 is 3x the amplifier load, so a balanced amplifier already gives the target
 * current and the systematic offset stays small. XC2 and the long XMN9 and XMN10 gates
-* set the dominant pole (about 1 MHz crossover).
+* set the dominant pole (0.6 to 1.2 MHz crossover). The mirror units are 5u/5u, not
+* larger: ten units' gates sit on BD behind XMP14's 1/gm, and at 10u/10u that pole
+* left under 10 deg of margin; the amplifier pair stays 40u/4u for the same reason at NB.
 XMP11 BT PG VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 XMP12 BOA NA BT VDD sg13_hv_pmos w=40u l=4u ng=4 as=15.2p ad=15.2p ps=81.52u pd=81.52u
 XMP13 BO NB BT VDD sg13_hv_pmos w=40u l=4u ng=4 as=15.2p ad=15.2p ps=81.52u pd=81.52u
 XMN7 BOA BOA VSS VSS sg13_hv_nmos w=4u l=20u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 XMN8 BO BOA VSS VSS sg13_hv_nmos w=4u l=20u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-XC2 BO VSS cap_cmim w=26u l=26u
+XC2 BO VSS cap_cmim w=52u l=52u
 XMN9 BD BOG VSS VSS sg13_hv_nmos w=12u l=20u ng=3 as=4.56p ad=4.56p ps=26.28u pd=26.28u
-XMP14 BD BD VDD VDD sg13_hv_pmos w=10u l=10u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-XMP15 NA BD VDD VDD sg13_hv_pmos w=10u l=10u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-XMP16 NB BD VDD VDD sg13_hv_pmos w=10u l=10u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-XR6 NA VSS VSS rppd w=1u l=309u
-XR7 NB NQ VSS rppd w=1u l=41.4u
-XR8 NB VSS VSS rppd w=1u l=309u
+XMP14 BD BD VDD VDD sg13_hv_pmos w=5u l=5u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u
+* XMP15 is eight units of XMP16 for the 8:1 current ratio
+XMP15 NA BD VDD VDD sg13_hv_pmos w=40u l=5u ng=8 as=15.2p ad=15.2p ps=86.08u pd=86.08u
+XMP16 NB BD VDD VDD sg13_hv_pmos w=5u l=5u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u
+* R6 is R8/8, so the two branches' Vbe/R currents keep the 8:1 ratio. Resistors 2 um wide:
+* their mismatch moves VCMREF 0.7 mV sigma at fast, 1.9 mV at 1 um.
+XR6 NA VSS VSS rppd w=2u l=77.25u
+XR7 NB NQ VSS rppd w=2u l=200u
+XR8 NB VSS VSS rppd w=2u l=618u
 
 * Q1 and Q2
 * Self-heating stays on here. With selft=0 on all 72 instances the operating
@@ -142,11 +149,12 @@ XQB64 NQ NQ VSS VSS npn13G2 Nx=1
 
 * bandgap start-up
 * The bandgap can rest for microseconds with no current, because NA and NB sit at the
-* same voltage until Q1 conducts. We push 2 uA into NA until XQS, half of Q1, carries
+* same voltage until Q1 conducts. We push 8 uA into NA until XQS, half of Q1, carries
 * more than XMN11's 0.5 uA, so the branch stays on until Q1 carries about 1 uA and is
-* fully off (SW at VDD) in normal operation.
-XMP17 SI PG VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMP18 NA SW SI VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* fully off (SW at VDD) in normal operation. R6 is only about 12 kohm, and 2 uA lifted NA
+* by 21 mV, which left the amplifier slewing XC2 for 4 us; 8 uA starts it in about 1 us.
+XMP17 SI PG VDD VDD sg13_hv_pmos w=8u l=2u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
+XMP18 NA SW SI VDD sg13_hv_pmos w=8u l=2u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
 XMP19 SW SD VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMN11 SW SB VSS VSS sg13_hv_nmos w=1u l=8u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
@@ -169,7 +177,7 @@ XMN13 SB SB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.
 * R4 is rppd like R6 to R8, so the 0.8 V drop is a resistor ratio times Vbe and Vt.
 * XC3 ties VCMREF to VDD above a few MHz.
 XMN10 VCMREF BOG VSS VSS sg13_hv_nmos w=12u l=20u ng=3 as=4.56p ad=4.56p ps=26.28u pd=26.28u
-XR4 VDD VCMREF VSS rppd w=1u l=232.6u
+XR4 VDD VCMREF VSS rppd w=2u l=472.8u
 XC3 VCMREF VDD cap_cmim w=26u l=26u
 
 * wire loads

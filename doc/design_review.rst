@@ -174,3 +174,16 @@ otherwise.
        with twelve copies while a common-mode step settled cleanly.
      - Each copy has its own RF termination and floating LO source.
      - loops bench, every margin row.
+   * - R16
+     - high
+     - At fast, sample 6 of 10 settled with the outputs 33 mV below VDD - 0.8 V, outside the
+       30 mV band of bias_startup. The bandgap's VCMREF spread was 9.3 mV sigma at fast, set
+       by the npn13G2 area draw (10% an instance) and the amplifier's offset, both multiplied
+       by R4/R7 (about 5.6 with Vt ln 8 across R7).
+     - Q1 runs at 8x Q2's current, so Vt ln 64 lies across R7 and R4/R7 halves; resistors are
+       2 um wide, mirror units 5u/5u, and XC2 is 4x larger to keep the bandgap loop's margin.
+       The start-up branch pushes 8 uA, since R6 is now 12 kohm. Scratch runs of the bias
+       cell alone give 5.0 mV sigma at fast. The history is in doc/failures.md.
+     - startup bench, row bias_startup at tt, slow and fast, 10 samples (outputs within
+       19.7 mV of VDD - 0.8 V, start-up within 1.56 us); loops bench, row pm_bias_bandgap
+       (64.1 deg at slow).

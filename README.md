@@ -48,9 +48,9 @@ The worst corner is given. Mismatch rows use 10 fixed-seed samples a corner.
 | phase margin, OTA common-mode feedback, core alone | at least 45 deg | 59.9 deg (fast) | core, extracted (signoff/core.toml) |
 | phase margin, integrator loop | at least 45 deg | 61.9 deg (fast) | loops, extracted core |
 | phase margin, bias tail amplifier | at least 45 deg | 86.5 deg (slow) | loops, schematic |
-| phase margin, bias bandgap amplifier | at least 45 deg | 61.6 deg (slow) | loops, schematic |
-| start-up on 1 and 100 us ramps, 10 parts a corner | at most 10 us | unmet: 100 us (fast, sample 6, outputs 33 mV low); at most 0.94 us elsewhere | startup, schematic |
-| start-up with IREF 10 us after VDD (stretch) | none | up to 1.57 us, and 100 us at fast sample 6 as above; 3 of 10 fast runs stop with a timestep error | startup, schematic |
+| phase margin, bias bandgap amplifier | at least 45 deg | 64.1 deg (slow) | loops, schematic |
+| start-up on 1 and 100 us ramps, 10 parts a corner | at most 10 us | 1.56 us (slow, sample 6); outputs within 19.7 mV of VDD - 0.8 V | startup, schematic |
+| start-up with IREF 10 us after VDD (stretch) | none | up to 1.98 us at tt and slow; 5 of 10 fast runs stop with a timestep error, the others not printed | startup, schematic |
 | supply current at typical, 3.3 V | at most 6 mA | 4.11 mA | idd, extracted core |
 | model high-pass corner against transistors | within 15% | not built | model, unmet |
 | LO leakage offset (stretch, printed) | none | 2.03 mV at tt | leak, extracted core |

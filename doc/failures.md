@@ -117,12 +117,31 @@ at tt fell from 72.2 to 68.6 deg. The first-stage loads and CMFB diodes were mov
 under those plates and VTAIL away from OTAP (70.2 deg).
 
 ## startup bench: late IREF at fast stops on a timestep error
-With IREF arriving 10 us after VDD, 3 of 10 runs at fast stop with "timestep too small" in the
-quad's npn13G2 (XQR, or XQ4 with XQR's self-heating off) as IREF arrives at 11 us. The stretch
-row bias_startup_late_iref prints no figure for those runs. Not fixed yet.
+With IREF arriving 10 us after VDD, 3 of 10 runs at fast stop with "timestep too small" as IREF
+arrives at 11 us, after ngspice reports a NaN in an npn13G2's thermal node. Three tries, none
+kept: self-heating off in XQR moved the stop to the quad's XQ4; off in the whole quad as well
+moved it to the gm_stage's XQN4; a 100 ns IREF edge in place of 10 ns let sample 3 finish
+but sample 4 still stopped (3 of 10 again). The stretch row bias_startup_late_iref prints no
+figure for those runs. Not fixed.
 
 ## bias_cell: VCMREF mismatch at fast against the start-up band
-In the sign-off run, sample 6 of 10 at fast settles with the outputs 33 mV below VDD - 0.8 V on
-both ramps, outside the 30 mV band of row bias_startup, although its start-up completes in under
-1 us. The bandgap's VCMREF spread (about 9 mV sigma at fast) is the cause. This is the first
-recorded attempt at the row; it stays in signoff/pending.
+In the sign-off run, sample 6 of 10 at fast settled with the outputs 33 mV below VDD - 0.8 V on
+both ramps, outside the 30 mV band of row bias_startup, although its start-up completed in under
+1 us. The bandgap's VCMREF spread was the cause: 9.3 mV sigma at fast over 30 samples of the
+bias cell alone, of which the npn13G2 area draw gave 8.7 mV and the amplifier 5.2 mV (each with
+mismatch on that group alone). Those figures come from scratch operating-point runs of the bias
+cell that are not committed. Both reach VCMREF through R4/R7, the ratio that the PTAT share of
+the 0.8 V drop needs, which is about 5.6 with Vt ln 8 across R7.
+
+The fix runs Q1 at 8x Q2's current (XMP15 eight units of XMP16, R6 = R8/8), so Vt ln 64 lies
+across R7 and R4/R7 halves. Resistors went to 2 um width. The first cut of that (mirror units
+10u/10u, amplifier pair 80u/8u) brought the spread to 4.0 mV but left the bandgap loop with
+9.8 deg at fast and -6.9 deg at slow: the ten mirror gates on BD behind XMP14's 1/gm, the
+larger pair's gate on NB and the longer amplifier loads each added a pole under 5 MHz. Running
+XMP14 at 8x current moved that pole up but the operating point at slow, -40 C no longer
+converged. The kept cell has 5u/5u mirror units, the 40u/4u pair and a 4x larger XC2: 5.0 mV
+sigma at fast in the same scratch runs, 64.1 deg (slow) to 70.3 deg (fast) in the loops bench,
+and the startup bench (10 samples) meets bias_startup at tt, slow and fast, with the outputs
+19.7 mV from VDD - 0.8 V at worst (second recorded attempt). With R6 now about 12 kohm, the
+start-up branch's 2 uA lifted NA by only 21 mV and the amplifier took 4 us to slew XC2, so
+start-up went from 0.9 to 3.9 us; the branch now pushes 8 uA (1.56 us at worst).
