@@ -5,7 +5,7 @@ SEED ?= 1
 TEMP ?=
 VDD ?=
 
-.PHONY: test unit signoff bench trim sweep layout crossings mismatch clean
+.PHONY: test unit signoff bench trim sweep layout crossings mismatch model model-check datasheet clean
 
 test: unit layout signoff
 
@@ -37,9 +37,24 @@ layout:
 crossings:
 	$(PYTHON) scripts/crossings.py
 
+# the loop's Verilog-A model, compiled as the model and settle benches compile it
+model:
+	mkdir -p build/osdi
+	openvaf model/channel.va -o build/osdi/channel.osdi
+
+# model and settle benches at tt, then the model against make sweep; writes doc/model_check.md, model_sweep.csv and model_settle.csv
+model-check: model
+	signoff sim signoff/channel.toml model --corner tt --out build/model-check/model
+	signoff sim signoff/channel.toml settle --corner tt --out build/model-check/settle
+	$(PYTHON) scripts/model_check.py
+
 # the production trim on 100 mismatched parts at tt; writes doc/mismatch.md and .png
 mismatch:
 	$(PYTHON) scripts/mismatch.py
+
+# every figure of the last sign-off run and of the records in doc/; writes doc/datasheet.md and its plots
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build spec

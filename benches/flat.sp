@@ -14,4 +14,7 @@ meas ac low find response at=312.5k
 meas ac high find response at=10meg
 let flatness_db = abs(low-high)
 print flatness_db
+
+* curve for the datasheet, in the run's folder
+wrdata response.txt response
 .endc

@@ -182,4 +182,7 @@ let pm_tail_deg = 180+lag_tail
 let pm_bandgap_deg = 180+lag_gap
 print ota_gain_db dc_gain_offset_db pm_offset_deg pm_cm_deg pm_cmfb_deg pm_integrator_deg
 print dc_gain_tail_db dc_gain_bandgap_db pm_tail_deg pm_bandgap_deg
+
+* curves for the datasheet, in the run's folder
+wrdata loop_gain.txt mag_off phase_off mag_cm phase_cm mag_fb phase_fb mag_int phase_int mag_tail phase_tail mag_gap phase_gap
 .endc

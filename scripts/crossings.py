@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.md"
 
-BENCHES = ["trim", "suppress", "gain", "flat", "loops", "idd", "vce", "startup"]
+BENCHES = ["trim", "suppress", "gain", "flat", "loops", "idd", "vce", "startup", "settle"]
 
 # benches whose rows draw mismatch run with two samples, the rest with none
 SAMPLED = {"trim", "startup"}

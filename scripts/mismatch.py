@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Production trim of 100 mismatched channels at tt (make mismatch); writes doc/mismatch.md and .png."""
+"""Production trim of 100 mismatched channels at tt (make mismatch); writes doc/mismatch.md, .png and .csv."""
 
 import argparse
+import csv
 import os
 import re
 import subprocess
@@ -23,6 +24,10 @@ def run(samples, jobs):
                "-j", str(jobs), "--out", str(OUT.relative_to(ROOT))]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (ROOT / "build" / "mismatch.log").write_text(result.stdout + result.stderr)
+    return collect(samples)
+
+
+def collect(samples):
     folders = sorted((OUT / "spec" / "trim").glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if len(folders) != samples:
         raise SpiceError(f"signoff sim left {len(folders)} of {samples} sample folders; see build/mismatch.log")
@@ -33,6 +38,25 @@ def run(samples, jobs):
             raise SpiceError(f"{folder.name}: no command.log")
         parts.append(spread.part(int(folder.name.rsplit("_", 1)[1]), log.read_text()))
     return parts
+
+
+def record(parts, netlist, path):
+    """One line a part: code, signed offset before trim and residual, in mV."""
+    with open(path, "w", newline="") as out:
+        out.write(f"# {BANNER}\n")
+        writer = csv.writer(out, lineterminator="\n")
+        writer.writerow(["sample", "code", "pretrim_mv", "residual_mv", "netlist"])
+        for item in parts:
+            writer.writerow([item.sample, item.code, f"{item.pretrim_mv:.4f}", f"{item.residual_mv:.4f}", netlist])
+
+
+def netlist_of(values):
+    """The view that signoff names for the trim rows, which must be one."""
+    with open(values, newline="") as source:
+        views = {line["netlist"] for line in csv.DictReader(source) if line.get("row") == "residual_offset"}
+    if len(views) != 1:
+        raise SpiceError(f"{values}: residual_offset has views {sorted(views)}, expected one")
+    return views.pop()
 
 
 def plot(parts, path):
@@ -55,9 +79,21 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--samples", type=int, default=100)
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--from-last-run", action="store_true",
+                        help="write doc/mismatch.csv from the last run's values.csv and simulate nothing")
     args = parser.parse_args()
 
+    values = OUT / "spec" / "values.csv"
+    if args.from_last_run:
+        if not values.is_file():
+            raise SpiceError(f"{values.relative_to(ROOT)} is missing; run make mismatch")
+        parts = collect(args.samples)
+        record(parts, netlist_of(values), ROOT / "doc" / "mismatch.csv")
+        print(f"wrote doc/mismatch.csv, {len(parts)} parts from {OUT.relative_to(ROOT)}")
+        return 0
+
     parts = run(args.samples, args.jobs)
+    record(parts, netlist_of(values), ROOT / "doc" / "mismatch.csv")
     result = spread.spread(parts)
     plot(parts, ROOT / "doc" / "mismatch.png")
     codes = sorted(set(result.codes))
@@ -83,7 +119,7 @@ def main():
         "",
     ]
     (ROOT / "doc" / "mismatch.md").write_text("\n".join(text))
-    print(f"worst residual {result.residual_worst_mv:.3f} mV over {result.count} parts; wrote doc/mismatch.md")
+    print(f"worst residual {result.residual_worst_mv:.3f} mV over {result.count} parts; wrote doc/mismatch.md and .csv")
     return 0
 
 

@@ -84,6 +84,25 @@ CMFB phase margin on the extracted core alone (bench core).
 
 ![offset core layout](doc/offset_core_layout.png)
 
+## The model
+
+model/channel.va is the offset loop in Verilog-A, compiled by OpenVAF, in differential
+quantities. The mixer's output is a current into R_L with its capacitance, the steering pair
+turns the OTA's output into load current through gm_s up to the current it can steer, and the
+OTA integrates the output through R_in onto C_int with its own gain A0, unity-gain frequency,
+output swing and input offset. The trim adds each bit's offset at the OTA input against code 16.
+
+The model bench (`model`, scripts/model.py) finds every parameter at its corner from two block
+runs, then runs the model and the transistor channel and compares their high-pass corners. The
+first block run is the whole channel with the offset loop opened above 0.1 Hz, driven with a
+differential current at the outputs, for R_L and the output capacitance. The second is the
+offset core and trim DAC, biased by the bias cell, on a 1 kohm bench load, for A0, R_in, C_int,
+gm_s, the OTA's unity-gain frequency, the steering limit and the offset at each trim bit. The
+settle bench (`settle`) runs the same block runs and a power-up transient on the model: a 50 mV
+mixer offset with the integrator wound up to either output limit, timed to 1 mV. `make
+model-check` runs both at tt and compares the model's offset against code with make sweep's
+part at three temperatures (doc/model_check.md).
+
 ## Ports
 
 | Port | Direction | Level |
@@ -105,6 +124,8 @@ make layout                    # the offset core's GDS and its picture
 make sweep                     # offset against every trim code at three temperatures
 make crossings                 # every bench at the corner crossings, about 30 minutes on 8 cores
 make mismatch                  # the trim on 100 mismatched parts at tt
+make model-check               # the model against the transistors (doc/model_check.md)
+make datasheet                 # doc/datasheet.md from the last sign-off run and the records
 ```
 
 The production trim reads V(BBP) - V(BBN) with the RF port terminated in 100 ohm and the LO
@@ -116,8 +137,8 @@ and reads the first code again to prove that the part did not change.
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module
-($PYTHON_EXE), Python 3.11 with pytest and matplotlib, and
+The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python
+module ($PYTHON_EXE), Python 3.11 with pytest, numpy and matplotlib, and
 `signoff`, the sign-off command installed on the machine. `signoff run signoff/channel.toml`
 judges every row of the specification at every corner, and `signoff run signoff/core.toml`
 judges the drawn core. Each run's last line is its verdict, and only SIGNOFF PASS is signed off.

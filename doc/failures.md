@@ -145,3 +145,17 @@ and the startup bench (10 samples) meets bias_startup at tt, slow and fast, with
 19.7 mV from VDD - 0.8 V at worst (second recorded attempt). With R6 now about 12 kohm, the
 start-up branch's 2 uA lifted NA by only 21 mV and the amplifier took 4 us to slew XC2, so
 start-up went from 0.9 to 3.9 us; the branch now pushes 8 uA (1.56 us at worst).
+
+## model: the trim step of a nominal DAC against a mismatched part
+make model-check compares the model's offset against code with make sweep's part (seed 1 at tt).
+The block runs have no mismatch, so the model's step is the nominal 0.626 mV a code while that
+part's is 0.596 mV (its DAC replica's own mismatch, 3 to 4% sigma), and the readings part by up
+to 0.88 LSB at the end codes. The model takes the part's own offset at code 16 from its first
+production reading; the step is left at the nominal value, since a per-part step would have to
+come from the same transistor sweep that it is compared with.
+
+## Second circuit fault: a thin margin
+The swapped digits in the mixer loads (l=4.28u for 2.48u) raise R_L by 1.64x at tt (885 to
+1448 ohm in the model bench), move the loop's corner from 30.0 to 49.1 kHz and bring the output
+pole R_L C_L down to about 17 MHz at slow, where the flatness reads 1.09 dB against the 1 dB
+limit. The fault is caught, but by 0.09 dB.
