@@ -172,13 +172,18 @@ def decks(folder, header, netlist):
     return paths
 
 
+def ac_curve(deck, folder, env, name, sweep, expression):
+    """One AC run of a block deck and one real curve from it."""
+    with Session(deck, cwd=folder, log=Path(folder) / f"{name}.log", env=env) as session:
+        session.command(f"ac {sweep}")
+        session.command(f"let curve = {expression}")
+        session.command(f"wrdata {name}.txt curve")
+    return columns(Path(folder) / f"{name}.txt", 1)
+
+
 def run_load(deck, folder, env):
     """R_L and the output capacitance seen by the loop, with the loop opened."""
-    with Session(deck, cwd=folder, log=Path(folder) / "load.log", env=env) as session:
-        session.command("ac dec 20 100 10g")
-        session.command("let zmag = abs(v(bbp)-v(bbn))")
-        session.command("wrdata load.txt zmag")
-    scale, zmag = columns(Path(folder) / "load.txt", 1)
+    scale, zmag = ac_curve(deck, folder, env, "load", "dec 20 100 10g", "abs(v(bbp)-v(bbn))")
     r_load = at(1e3, scale, zmag)
     fall = numpy.nonzero((zmag < r_load / math.sqrt(2)) & (scale > 1e3))[0]
     if len(fall) == 0:
@@ -249,12 +254,7 @@ def run_servo(deck, folder, env, vdd):
 
 def run_transistors(deck, folder, env):
     """The channel's own high-pass corner, as the flat bench drives it."""
-    with Session(deck, cwd=folder, log=Path(folder) / "transistors.log", env=env) as session:
-        session.command("ac dec 40 100 100meg")
-        session.command("let response = db(v(bbp)-v(bbn))")
-        session.command("wrdata transistors.txt response")
-    scale, response = columns(Path(folder) / "transistors.txt", 1)
-    return high_pass(scale, response)
+    return high_pass(*ac_curve(deck, folder, env, "transistors", "dec 40 100 100meg", "db(v(bbp)-v(bbn))"))
 
 
 def parameters(folder, header, netlist, vdd, env=None):

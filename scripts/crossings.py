@@ -14,8 +14,8 @@ DOC = ROOT / "doc" / "crossings.md"
 
 BENCHES = ["trim", "suppress", "gain", "flat", "loops", "idd", "vce", "startup", "settle"]
 
-# benches whose rows draw mismatch run with two samples, the rest with none
-SAMPLED = {"trim", "startup"}
+# benches whose rows draw mismatch run with two samples, each in its own signoff sim, the rest with none
+SAMPLED = ("trim", "startup")
 
 # name: process, passives, vdd, temp
 CROSSINGS = {
@@ -41,23 +41,25 @@ def configuration():
     return path
 
 
-def simulate(config, name, benches, samples):
-    folder = OUT / name / f"samples{samples}"
+def simulate(config, name, benches, samples, key):
+    folder = OUT / name / key
     folder.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches, "--corner", name,
                "--samples", str(samples), "-j", "1", "--out", str(folder.relative_to(ROOT))]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (OUT / name / f"samples{samples}.log").write_text(result.stdout + result.stderr)
+    (OUT / name / f"{key}.log").write_text(result.stdout + result.stderr)
 
 
 def groups(benches):
-    return [(0, [b for b in benches if b not in SAMPLED]), (2, [b for b in benches if b in SAMPLED])]
+    """(samples, benches, folder) of each signoff sim. The sampled benches run apart, because signoff sim
+    reported trim sample 1 at ff_wcs_3v6_hot as failed with a NameError when startup ran in the same sim."""
+    plain = [bench for bench in benches if bench not in SAMPLED]
+    return [(0, plain, "samples0")] * bool(plain) + [(2, [bench], f"samples2_{bench}") for bench in SAMPLED if bench in benches]
 
 
 def run(config, name, benches):
-    for samples, group in groups(benches):
-        if group:
-            simulate(config, name, group, samples)
+    for samples, group, key in groups(benches):
+        simulate(config, name, group, samples, key)
 
 
 def section(name):
@@ -65,9 +67,9 @@ def section(name):
     process, passives, vdd, temp = CROSSINGS[name]
     text = [f"## {name}", "", f"{process} transistors, {passives} passives, {vdd} V, {temp} C.", ""]
     missing = False
-    for samples, group in groups(BENCHES):
-        table = OUT / name / f"samples{samples}" / "spec" / "table.md"
-        log = OUT / name / f"samples{samples}.log"
+    for samples, group, key in groups(BENCHES):
+        table = OUT / name / key / "spec" / "table.md"
+        log = OUT / name / f"{key}.log"
         if not table.exists():
             missing = True
             text += [f"signoff sim wrote no table for {', '.join(group)} here, so they were not judged.", ""]

@@ -159,3 +159,18 @@ The swapped digits in the mixer loads (l=4.28u for 2.48u) raise R_L by 1.64x at 
 1448 ohm in the model bench), move the loop's corner from 30.0 to 49.1 kHz and bring the output
 pole R_L C_L down to about 17 MHz at slow, where the flatness reads 1.09 dB against the 1 dB
 limit. The fault is caught, but by 0.09 dB.
+
+## make crossings: a trim sample reported failed by signoff sim
+At ff_wcs_3v6_hot, with trim and startup in one `signoff sim`, sample 1 of the trim was reported
+as "the command of bench trim exited with 1: NameError: name 'deck' is not defined", twice, while
+that run's own command.log ends with its complete report (residual 0.0662 mV) and holds no
+traceback. The same sample passes with trim alone in `signoff sim`, and a run of the script with
+the same header and netlist exits 0. The NameError is not in the project's code. make crossings
+now runs each sampled bench in its own sim; the sign-off runs, which judge trim and startup at
+tt, slow and fast, have not shown it.
+
+## Power-up settling on the model: 49.5 us at one crossing
+The settle bench gives 37.0 us at tt, 40.0 us at slow and 34.5 us at fast, but 49.5 us at ss with
+wcs passives, 3.0 V and 105 C (make crossings), against the 50 us stretch limit. The case starts
+with the integrator wound up to an output limit, so most of the time is the integrator leaving
+that limit through R_in and C_int, which are largest at wcs.
