@@ -431,8 +431,8 @@ def read_crossings(path, rows):
         words = f"missed at {', '.join(missed)}" if missed else "met" if bound else "measured"
         if len(measured) < len(entries):
             words += f", not measured at {len(entries) - len(measured)}"
-        views = {"schematic" if "on the schematic" in cells[7] else "extracted" for _, cells in measured}
-        lines.append([row, limit(entry), figure, entry.get("unit", ""), place, ", ".join(sorted(views)), f"{words} ({count})"])
+        views = {"schematic" if "on the schematic" in cells[7] else "layout" for _, cells in measured}
+        lines.append([row, limit(entry), figure, entry.get("unit", ""), place, tag(row, views, path), f"{words} ({count})"])
     return lines
 
 
@@ -760,7 +760,10 @@ def document(data):
     missing = [(name, row) for name, config in configs.items() for row in config["missing"]]
     if missing:
         text += ["These rows have no figure in the last sign-off run and are not measured:", ""]
-        text += [f"- {row} ({name}): {configs[name]['rows'][row].get('about', 'no description')}" for name, row in missing]
+        for name, row in missing:
+            notes = [note for note in configs[name]["report"]["checks"]["spec"].get("notes", []) if f"row {row}," in note]
+            said = f" signoff says: {notes[0].split(': ', 1)[-1][:300]}" if notes else ""
+            text.append(f"- {row} ({name}): {configs[name]['rows'][row].get('about', 'no description')}.{said}")
     else:
         text.append("Every row has a figure in the last sign-off run.")
     for name, config in configs.items():

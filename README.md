@@ -24,12 +24,14 @@ trim code at 27 C and 3.3 V, and the code is then held over 3.0 to 3.6 V and -40
 
 ## Results
 
-The figures below are from one run of `make test` (both `signoff run` configurations) on a
-clean clone on 2026-12-22, at the corners tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V,
--40 C) and fast (ff, bcs passives, 3.6 V, 105 C). The offset core is drawn and every channel
-bench simulates its extraction (capacitance only). The other five blocks are schematics with
-junction areas and estimated wire loads, so signoff labels the channel's figures "schematic".
-The worst corner is given. Mismatch rows use 10 fixed-seed samples a corner.
+The figures below are from one run of `make test` (both `signoff run` configurations) on
+2026-12-22 at commit 752ee8e, at the corners tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V,
+-40 C) and fast (ff, bcs passives, 3.6 V, 105 C). Both runs end SIGNOFF PASS. The offset core is
+drawn and every channel bench simulates its extraction (capacitance only). The other five
+blocks are schematics with junction areas and estimated wire loads, so signoff labels the
+channel's figures "schematic". The model and settle rows are figures of the Verilog-A model,
+whose parameters come from block runs at the same corner. The worst corner is given. Mismatch
+rows use 10 fixed-seed samples a corner. doc/datasheet.md holds the same run with its curves.
 
 | Row | Limit | Figure | Bench, view |
 |---|---|---|---|
@@ -51,26 +53,30 @@ The worst corner is given. Mismatch rows use 10 fixed-seed samples a corner.
 | phase margin, bias bandgap amplifier | at least 45 deg | 64.1 deg (slow) | loops, schematic |
 | start-up on 1 and 100 us ramps, 10 parts a corner | at most 10 us | 1.56 us (slow, sample 6); outputs within 19.7 mV of VDD - 0.8 V | startup, schematic |
 | start-up with IREF 10 us after VDD (stretch) | none | up to 1.98 us at tt and slow; 5 of 10 fast runs stop with a timestep error, the others not printed | startup, schematic |
-| supply current at typical, 3.3 V | at most 6 mA | 4.11 mA | idd, extracted core |
-| model high-pass corner against transistors | within 15% | not built | model, unmet |
+| supply current at typical, 3.3 V | at most 6 mA | 4.22 mA | idd, extracted core |
+| model high-pass corner against transistors, tt | within 15% | 0.57% (model 30.02 kHz, transistors 30.19 kHz) | model, the model against the channel with extracted core |
 | LO leakage offset (stretch, printed) | none | 2.03 mV at tt | leak, extracted core |
 | loop noise penalty at 1 MHz (stretch) | at most 0.5 dB | 0.25 dB (slow), a .noise estimate | noise, extracted core |
-| power-up settling (stretch) | at most 50 us | not built | settle, model, unmet |
+| power-up settling to 1 mV, on the model (stretch) | at most 50 us | 40.0 us (slow); 49.5 us at ss, wcs, 3.0 V, 105 C in the crossings | settle, model |
 
 The OTA's open-loop DC gain is printed by the loops bench (ota_gain_db) and the common-mode PMOS
 saturation margin by the suppress bench at every corner (cm_margin_v). The vce bench also prints
 the 2 f_LO common-mode ripple at the outputs, the LO pins and CP/CN. A .noise figure from this kit
-is an estimate, since the kit's rhigh and sg13_hv noise models are known to be weak. What is not
-met or not built yet is listed, with its reason, in signoff/pending, which `make test` prints
-before the runs.
+is an estimate, since the kit's rhigh and sg13_hv noise models are known to be weak. Every row
+of the specification is built and met, so signoff/pending, which `make test` prints before the
+runs and which would list a row not met with its reason, is empty. The stretch case with IREF
+arriving 10 us after VDD prints no figure at fast, because 5 of its 10 runs there stop on an
+ngspice timestep error (doc/failures.md).
 
 Records made outside CI, each by its make target and committed with its generator:
 
 | Record | Target | Result |
 |---|---|---|
-| every bench at eight corner crossings (doc/crossings.md) | `make crossings` | every row met; largest Vce 1.39 V (ss, wcs, 3.0 V, 105 C, run at 3.6 V); smallest gain 22.1 dB |
+| every bench at eight corner crossings (doc/crossings.md) | `make crossings` | every row met; largest Vce 1.39 V (ss, wcs, 3.0 V, 105 C, run at 3.6 V); smallest gain 22.06 dB; power-up settling on the model 49.5 us (ss, wcs, 3.0 V, 105 C) |
 | trim of 100 mismatched parts at tt (doc/mismatch.md) | `make mismatch` | worst residual 0.41 mV; 0.94 mV sigma before trim |
 | offset against all 32 codes at -40, 27 and 105 C on one part (doc/trim_sweep.md) | `make sweep` | step 0.589, 0.596 and 0.608 mV a code |
+| the model against the transistors at tt (doc/model_check.md) | `make model-check` | high-pass corner 30.06 kHz against 30.23 kHz (0.57%, schematic core); offset against code within 0.88 LSB of make sweep's part |
+| every figure above, tagged model, schematic or extracted, with its plots (doc/datasheet.md) | `make datasheet` | made from the local `make test` run of 2026-12-22 23:48 UTC |
 
 ## The drawn offset core
 
