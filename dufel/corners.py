@@ -17,9 +17,11 @@ def kit():
     return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
-def header(name, seed=None):
+def header(name, seed=None, temp=None, vdd=None):
     """Model libraries of the corner, mismatch sections with a seed, temperature and vdd."""
-    corner = corners()[name]
+    corner = dict(corners()[name])
+    corner["temp"] = corner["temp"] if temp is None else temp
+    corner["vdd"] = corner["vdd"] if vdd is None else vdd
     end = "_mismatch" if seed else ""
     folder = kit() / "models"
     sections = {
@@ -35,6 +37,16 @@ def header(name, seed=None):
 
 def netlist():
     return "".join((ROOT / "cells" / f"{cell}.spice").read_text() + "\n" for cell in CELLS)
+
+
+def prepare(folder, text):
+    """A by-hand run folder: the header text and the cells' netlist written in it, and the
+    ngspice environment. Returns (header path, netlist path, environment)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(text)
+    (folder / "cells.spice").write_text(netlist())
+    return folder / "header.spice", folder / "cells.spice", spiceinit(folder)
 
 
 def spiceinit(folder):

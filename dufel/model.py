@@ -9,11 +9,10 @@ from pathlib import Path
 import numpy
 
 from .ngspice import Session, SpiceError
+from .search import BITS, MID_CODE
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "channel.va"
-BITS = 5
-MID_CODE = 16
 
 # codes whose readings give each bit's weight against code 16
 BIT_CODES = {0: 17, 1: 18, 2: 20, 3: 24, 4: 0}
@@ -320,9 +319,9 @@ def powerup(parameters, folder, osdi):
         time, out = columns(place / "powerup.txt", 1)
         final = out[-1]
         outside = numpy.nonzero(numpy.abs(out - final) > SETTLE_BAND)[0]
-        settle = float(time[outside[-1] + 1]) if len(outside) else 0.0
         if len(outside) and outside[-1] + 1 >= len(time) - 1:
             raise SpiceError(f"the model has not settled within {POWERUP_STOP * 1e6:g} us")
+        settle = float(time[outside[-1] + 1]) if len(outside) else 0.0
         if worst is None or settle > worst[0]:
             worst = (settle, time, out)
     return worst

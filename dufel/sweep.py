@@ -101,6 +101,17 @@ def read_table(path):
     return table
 
 
+def label_axes(axes, title):
+    """Axes of an offset-against-code plot: zero and code 16 marked, labels, grid and legend."""
+    axes.axhline(0, color="grey", linewidth=0.5)
+    axes.axvline(MID_CODE, color="grey", linewidth=0.5)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("output offset (mV)")
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+
+
 def relative(step, reference):
     if not reference or not math.isfinite(reference):
         raise TrimError(f"no usable reference step ({reference!r})")

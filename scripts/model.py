@@ -21,11 +21,9 @@ def setup(args):
         folder = Path(os.environ["SIGNOFF_DIR"])
         return folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]), None
     folder = ROOT / "build" / "model" / f"{args.bench}-{args.corner}"
-    folder.mkdir(parents=True, exist_ok=True)
     text, corner = corners.header(args.corner)
-    (folder / "header.spice").write_text(text)
-    (folder / "cells.spice").write_text(corners.netlist())
-    return folder, folder / "header.spice", folder / "cells.spice", float(corner["vdd"]), corners.spiceinit(folder)
+    header, netlist, env = corners.prepare(folder, text)
+    return folder, header, netlist, float(corner["vdd"]), env
 
 
 def print_parameters(found):

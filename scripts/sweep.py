@@ -60,13 +60,7 @@ def plot(table, lines, path, title):
     for temp, offsets in table.items():
         axes.plot(sweep.CODES, [value * 1e3 for value in offsets], marker=".",
                   label=f"{temp:g} C, {lines[temp].step * 1e3:.3f} mV/code")
-    axes.axhline(0, color="grey", linewidth=0.5)
-    axes.axvline(MID_CODE, color="grey", linewidth=0.5)
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("output offset (mV)")
-    axes.set_title(title, fontsize=10)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
+    sweep.label_axes(axes, title)
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
@@ -83,14 +77,11 @@ def main():
         parser.error("the sweep needs a mismatched part, so the seed must be 1 or more")
 
     folder = ROOT / "build" / "sweep" / f"{args.corner}-{args.seed}"
-    folder.mkdir(parents=True, exist_ok=True)
     text, _ = corners.header(args.corner, args.seed)
-    (folder / "header.spice").write_text(text)
-    (folder / "cells.spice").write_text(corners.netlist())
-    env = corners.spiceinit(folder)
+    header, netlist, env = corners.prepare(folder, text)
 
     try:
-        with Session(corners.channel_deck(folder / "sweep.sp", TITLE, folder / "header.spice", folder / "cells.spice"), cwd=folder, log=folder / "sweep.log", env=env) as session:
+        with Session(corners.channel_deck(folder / "sweep.sp", TITLE, header, netlist), cwd=folder, log=folder / "sweep.log", env=env) as session:
             table = sweep.measure(session, args.vdd)
         markdown, lines = summary(table, args.corner, args.seed, args.vdd)
     except (SpiceError, TrimError) as error:

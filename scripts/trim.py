@@ -30,13 +30,10 @@ def main():
         env = None
     else:
         folder = ROOT / "build" / "trim" / f"{args.corner}-{args.seed}"
-        folder.mkdir(parents=True, exist_ok=True)
         text, corner = corners.header(args.corner, args.seed)
-        (folder / "header.spice").write_text(text)
-        (folder / "cells.spice").write_text(corners.netlist())
-        path = corners.channel_deck(folder / "trim.sp", TITLE, folder / "header.spice", folder / "cells.spice")
+        header, netlist, env = corners.prepare(folder, text)
+        path = corners.channel_deck(folder / "trim.sp", TITLE, header, netlist)
         own = (float(corner["vdd"]), float(corner["temp"]))
-        env = corners.spiceinit(folder)
         print(f"* corner {args.corner}, mismatch seed {args.seed}")
 
     try:
