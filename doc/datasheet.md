@@ -33,7 +33,7 @@ report was written, and a committed record with the commit that last changed it.
 | sweep | make sweep | committed 2026-12-22 | a745cd2 (2026-12-22) |
 | mismatch | make mismatch | committed 2026-12-22 | a745cd2 (2026-12-22) |
 | crossings | make crossings | committed 2026-12-22 | 752ee8e (2026-12-22) |
-| model-check | make model-check | committed 2026-12-22 | a745cd2 (2026-12-22) |
+| model-check | make model-check | committed 2026-12-23 | 57baa8c (2026-12-23) |
 
 The channel run's verdict is SIGNOFF PASS (lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass).
 The core run's verdict is SIGNOFF PASS (lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults pass).
@@ -131,7 +131,7 @@ make mismatch at a745cd2:
 
 ### Model against transistors
 
-Tagged model, by make model-check at a745cd2:
+Tagged model, by make model-check at 57baa8c:
 
 | Figure | Model | Transistors |
 |---|---|---|
@@ -166,7 +166,7 @@ results above.
 ### Offset against trim code
 
 The transistors' readings (schematic, solid lines) and the model's (dashed) at -40, 27 and 105 C, from
-make sweep at a745cd2 and make model-check at a745cd2.
+make sweep at a745cd2 and make model-check at 57baa8c.
 
 ![offset against trim code](datasheet_trim.png)
 
@@ -181,7 +181,7 @@ the worst of the five held conditions. Tagged schematic, from make mismatch at a
 
 The model's output offset after power-up at tt, in the slower of the two starting states. The
 powerup_settling row times the offset into the 1 mV band about its final value, and its limit is 50 us.
-Tagged model, from make model-check at a745cd2.
+Tagged model, from make model-check at 57baa8c.
 
 ![power-up settling](datasheet_settle.png)
 
