@@ -149,6 +149,6 @@ module ($PYTHON_EXE), Python 3.11 with pytest, numpy and matplotlib, and
 judges every row of the specification at every corner, and `signoff run signoff/core.toml`
 judges the drawn core. Each run's last line is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list. .ci/run installs what the
-project uses and runs `make test`, which builds the layout from source first. On a clean clone with an empty HOME, at commit fdf206b, that run took 15 min 40 s on 8 cores (the channel's spec check 866 s, its faults 51 s, the core's run about 15 s) and both configurations ended SIGNOFF PASS.
+project uses and runs `make test`, which builds the layout from source first. On a clean clone with an empty HOME, at commit f27d795, that run took 19 min on 8 cores (the channel's spec check 1054 s, its faults 66 s, the core's run about 15 s), both configurations ended SIGNOFF PASS, and every figure of values.csv equalled the run behind the table.
 
 The channel has no on-chip logic (the trim bits are pins), so there is no logic bench or flow.
