@@ -82,7 +82,7 @@ otherwise.
      - Failing case
      - Fix
      - Covered by
-   * - R7
+   * - R7 (DR9)
      - medium
      - The vce bench read its maxima from 1 to 2 ns, inside the outputs' settling, 40 mV low
        at ff, wcs, 3.6 V. Vbc, which is worst at 3.0 V, was not printed at all.
