@@ -4,8 +4,9 @@ CORNER ?= tt
 SEED ?= 1
 TEMP ?=
 VDD ?=
+DRAWN = offset_core gm_stage switch_quad
 
-.PHONY: test unit signoff bench trim sweep layout crossings mismatch model model-check datasheet clean
+.PHONY: test unit signoff bench trim sweep layout $(DRAWN:%=layout-%) crossings mismatch model model-check datasheet clean
 
 test: unit layout signoff
 
@@ -28,10 +29,12 @@ trim:
 sweep:
 	$(PYTHON) scripts/sweep.py
 
-# the offset core's GDS and its picture; KLAYOUT_HOME keeps KLayout out of HOME
-layout:
+# each drawn block's GDS and its picture; KLAYOUT_HOME keeps KLayout out of HOME
+layout: $(DRAWN:%=layout-%)
+
+$(DRAWN:%=layout-%): layout-%:
 	mkdir -p build/klayout
-	KLAYOUT_HOME=build/klayout $(or $(PYTHON_EXE),$(PYTHON)) layout/offset_core.py
+	KLAYOUT_HOME=build/klayout $(or $(PYTHON_EXE),$(PYTHON)) layout/$*.py
 
 # every bench once at the corner crossings outside CI; writes doc/crossings.md
 crossings:

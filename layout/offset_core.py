@@ -1,70 +1,24 @@
 """Offset core layout, drawn from the kit's PCells with klayout.db; writes the GDS and a picture."""
 
-import os
 import sys
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [PDK, PDK + "/pycell4klayout-api/source/python"]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers library SG13_dev)
+from canvas import PAD, VIA, Canvas, db, snap
 
 GDS = "build/gds/offset_core.gds"
 PNG = "doc/offset_core_layout.png"
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-VIAS = ["Via1", "Via2", "Via3", "Via4"]
-
 # routing sizes, um
-VIA = 0.19
-PAD = 0.40
 SPINE = 0.30
 TRACK = 0.40
 TRACK_PITCH = 0.90
 SPINE_CLEAR = PAD + 0.25
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("offset_core")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+canvas = Canvas("offset_core")
+box, square, stack, place = canvas.box, canvas.square, canvas.stack, canvas.place
 
 spines = []    # (metal, net, x, y0, y1)
 pins = []      # (net, x, y, metal)
 rails = {}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(name, x0, y0, x1, y1):
-    x0, y0, x1, y1 = (snap(value) for value in (x0, y0, x1, y1))
-    top.shapes(layer[name]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(name, x, y, size):
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def stack(x, y, low, high):
-    """Vias from metal `low` to metal `high` at one point, with a pad on each metal between."""
-    first, last = METALS.index(low), METALS.index(high)
-    for level in range(first, last):
-        square(VIAS[level], x, y, VIA)
-        square(METALS[level], x, y, PAD)
-        square(METALS[level + 1], x, y, PAD)
-
-
-def place(name, params, x, y):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
 
 
 # MOS devices
@@ -252,25 +206,8 @@ if clash:
 # port labels, on the Metal2 tracks and the Metal1 rails
 for net in ("BBP", "BBN", "STEERP", "STEERN", "IOTA", "DACP", "DACN", "VTAIL", "OTAP", "OTAN", "CAPP", "CAPN", "CMFBO", "CMFBI"):
     low, high = reach[net]
-    top.shapes(layout.layer(10, 25)).insert(db.DText(net, db.DTrans(db.DVector((low + high) / 2, track_y[net]))))
+    canvas.label(net, (low + high) / 2, track_y[net], "Metal2")
 for net, lx in (("VDD", PMOS_X + 1.0), ("VSS", 2.0)):
-    top.shapes(layout.layer(8, 25)).insert(db.DText(net, db.DTrans(db.DVector(lx, rails[net]))))
+    canvas.label(net, lx, rails[net], "Metal1")
 
-# outputs
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-layout.write(GDS)
-bbox = top.dbbox()
-print(f"offset_core {bbox.width():.2f} x {bbox.height():.2f} um, {GDS}")
-
-import klayout.lay as lay  # noqa: E402
-
-view = lay.LayoutView()
-view.load_layout(GDS, True)
-view.max_hier()
-# capacitor layers as outlines, so the rows under the MIM block stay visible
-for properties in view.each_layer():
-    if (properties.source_layer, properties.source_datatype) in ((36, 0), (67, 0), (125, 0), (126, 0), (129, 0)):
-        properties.dither_pattern = 1
-        properties.visible = properties.source_layer != 129
-view.zoom_fit()
-view.save_image(PNG, 800, round(800 * bbox.height() / bbox.width()))
+canvas.write(GDS, PNG)

@@ -1,0 +1,32 @@
+dufel-servo gm_stage npn13G2 collector-emitter voltage, LO and RF running
+* Only the gm_stage is listed in its configuration; the other blocks are the schematics below.
+.include cells/bias_cell.spice
+.include cells/gm_stage.spice
+.include cells/switch_quad.spice
+.include cells/cm_loop.spice
+.include cells/offset_core.spice
+.include cells/trim_dac.spice
+.include cells/channel.spice
+.include benches/fixture.spice
+.param lo_dc=0 lo_amp=0.3 rf_amp=20m
+xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
+
+* read over one settled 10 MHz period, as the vce bench does
+.control
+save xdut.xcore.cp xdut.xcore.cn xdut.xcore.xgm.nb1 xdut.xcore.xgm.nb2
++ xdut.xcore.xgm.ep1 xdut.xcore.xgm.ep2 xdut.xcore.xgm.ep3 xdut.xcore.xgm.ep4
++ xdut.xcore.xgm.en1 xdut.xcore.xgm.en2 xdut.xcore.xgm.en3 xdut.xcore.xgm.en4
+tran 2p 200n 0 4p
+
+* XQB, the base-bias diode, first; then the larger of two is (a + b + |a - b|) / 2
+let vce = v(xdut.xcore.xgm.nb1)-v(xdut.xcore.xgm.nb2)
+foreach emitter ep1 ep2 ep3 ep4
+  let next = v(xdut.xcore.cp)-v(xdut.xcore.xgm.$emitter)
+  let vce = (vce+next+abs(vce-next))/2
+end
+foreach emitter en1 en2 en3 en4
+  let next = v(xdut.xcore.cn)-v(xdut.xcore.xgm.$emitter)
+  let vce = (vce+next+abs(vce-next))/2
+end
+meas tran vce_max_v max vce from=100n to=200n
+.endc
