@@ -6,7 +6,7 @@ TEMP ?=
 VDD ?=
 DRAWN = offset_core gm_stage switch_quad
 
-.PHONY: test unit signoff bench trim sweep layout $(DRAWN:%=layout-%) crossings mismatch model model-check datasheet clean
+.PHONY: test unit signoff bench trim sweep layout $(DRAWN:%=layout-%) crossings gain-views mismatch model model-check datasheet clean
 
 test: unit layout signoff
 
@@ -35,6 +35,10 @@ layout: $(DRAWN:%=layout-%)
 $(DRAWN:%=layout-%): layout-%:
 	mkdir -p build/klayout
 	KLAYOUT_HOME=build/klayout $(or $(PYTHON_EXE),$(PYTHON)) layout/$*.py
+
+# the gain bench with every block on its schematic and with the drawn blocks extracted; writes doc/gain_views.md
+gain-views:
+	$(PYTHON) scripts/gain_views.py
 
 # every bench once at the corner crossings outside CI; writes doc/crossings.md
 crossings:

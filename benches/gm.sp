@@ -11,12 +11,13 @@ dufel-servo gm_stage npn13G2 collector-emitter voltage, LO and RF running
 .param lo_dc=0 lo_amp=0.3 rf_amp=20m
 xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
 
-* read over one settled 10 MHz period, as the vce bench does
+* One settled 10 MHz period from 20 ns. At fast on the schematics it read the same
+* maxima as the vce bench's 100 to 200 ns window, within 0.1 mV.
 .control
 save xdut.xcore.cp xdut.xcore.cn xdut.xcore.xgm.nb1 xdut.xcore.xgm.nb2
 + xdut.xcore.xgm.ep1 xdut.xcore.xgm.ep2 xdut.xcore.xgm.ep3 xdut.xcore.xgm.ep4
 + xdut.xcore.xgm.en1 xdut.xcore.xgm.en2 xdut.xcore.xgm.en3 xdut.xcore.xgm.en4
-tran 2p 200n 0 4p
+tran 2p 120n 0 4p
 
 * XQB, the base-bias diode, first; then the larger of two is (a + b + |a - b|) / 2
 let vce = v(xdut.xcore.xgm.nb1)-v(xdut.xcore.xgm.nb2)
@@ -28,5 +29,5 @@ foreach emitter en1 en2 en3 en4
   let next = v(xdut.xcore.cn)-v(xdut.xcore.xgm.$emitter)
   let vce = (vce+next+abs(vce-next))/2
 end
-meas tran vce_max_v max vce from=100n to=200n
+meas tran vce_max_v max vce from=20n to=120n
 .endc

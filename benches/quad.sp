@@ -12,10 +12,11 @@ dufel-servo switch_quad npn13G2 collector-emitter voltage, LO and RF running
 xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
 
 
-* read over one settled 10 MHz period, as the vce bench does
+* One settled 10 MHz period from 20 ns. At fast on the schematics it read the same
+* maxima as the vce bench's 100 to 200 ns window, within 0.1 mV.
 .control
 save bbp bbn xdut.xcore.cp xdut.xcore.cn xdut.xcore.xquad.x xdut.xcore.xquad.mid
-tran 2p 200n 0 4p
+tran 2p 120n 0 4p
 
 * XQR, the base-bias diode, first; then the larger of two is (a + b + |a - b|) / 2
 let vce = v(xdut.xcore.xquad.x)-v(xdut.xcore.xquad.mid)
@@ -25,5 +26,5 @@ foreach collector bbp bbn
     let vce = (vce+next+abs(vce-next))/2
   end
 end
-meas tran vce_max_v max vce from=100n to=200n
+meas tran vce_max_v max vce from=20n to=120n
 .endc
