@@ -5,19 +5,23 @@ SEED ?= 1
 TEMP ?=
 VDD ?=
 DRAWN = offset_core gm_stage switch_quad
+RUNS = core gm_stage switch_quad channel
 
-.PHONY: test unit signoff bench trim sweep layout $(DRAWN:%=layout-%) crossings gain-views mismatch model model-check datasheet clean
+.PHONY: test unit signoff $(RUNS:%=signoff-%) bench trim sweep layout $(DRAWN:%=layout-%) crossings gain-views mismatch model model-check datasheet clean
 
 test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# prints the open list first, since each run's verdict is its last line
+# prints the open list first, since each run's verdict is its last line; the four runs go side
+# by side, and -O prints each one's output whole when it ends
 signoff:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
-	signoff run signoff/core.toml
-	signoff run signoff/channel.toml
+	$(MAKE) -j4 -O $(RUNS:%=signoff-%)
+
+$(RUNS:%=signoff-%): signoff-%:
+	signoff run signoff/$*.toml
 
 bench:
 	$(PYTHON) scripts/bench.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))

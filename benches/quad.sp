@@ -12,10 +12,16 @@ dufel-servo switch_quad npn13G2 collector-emitter voltage, LO and RF running
 xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
 
 
+* quadrature products for the 10 MHz and 5.25 GHz amplitudes, as in the gain bench
+bbb_i bb_i 0 v=(v(bbp)-v(bbn))*sin(2*pi*10e6*time)
+bbb_q bb_q 0 v=(v(bbp)-v(bbn))*cos(2*pi*10e6*time)
+brf_i rf_i 0 v=(v(rfp)-v(rfn))*sin(2*pi*5.25e9*time)
+brf_q rf_q 0 v=(v(rfp)-v(rfn))*cos(2*pi*5.25e9*time)
+
 * One settled 10 MHz period from 20 ns. At fast on the schematics it read the same
 * maxima as the vce bench's 100 to 200 ns window, within 0.1 mV.
 .control
-save bbp bbn xdut.xcore.cp xdut.xcore.cn xdut.xcore.xquad.x xdut.xcore.xquad.mid
+save bb_i bb_q rf_i rf_q bbp bbn xdut.xcore.cp xdut.xcore.cn xdut.xcore.xquad.x xdut.xcore.xquad.mid
 tran 2p 120n 0 4p
 
 * XQR, the base-bias diode, first; then the larger of two is (a + b + |a - b|) / 2
@@ -27,4 +33,13 @@ foreach collector bbp bbn
   end
 end
 meas tran vce_max_v max vce from=20n to=120n
+
+* conversion gain through the quad at this bench's 20 mV RF, which a quad that stops
+* commutating loses
+meas tran bbi integ v(bb_i) from=20n to=120n
+meas tran bbq integ v(bb_q) from=20n to=120n
+meas tran rfi integ v(rf_i) from=20n to=120n
+meas tran rfq integ v(rf_q) from=20n to=120n
+let gain_db = db(sqrt(bbi^2+bbq^2)/sqrt(rfi^2+rfq^2))
+print gain_db
 .endc

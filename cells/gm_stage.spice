@@ -17,7 +17,9 @@ XMTN EN ITAIL VSS VSS sg13_hv_nmos w=744u l=1u ng=62 as=145.92p ad=141.36p ps=79
 * more than 2 V collector-emitter here.
 XMBD IGM IGM NB1 VSS sg13_hv_nmos w=80u l=1u ng=8 as=19.0p ad=15.2p ps=103.8u pd=83.04u
 XQB NB1 NB1 NB2 VSS npn13G2 Nx=1
-XRG NB2 VSS VSS rppd w=1u l=124u
+* XRG is drawn in six segments and so carries the PCell's own l and b. It simulates
+* 31.93 kohm at typical, as the 124 um straight bar did (within 0.01%).
+XRG NB2 VSS VSS rppd w=1u l=19.61u b=5
 XMF VDD IGM VB VSS sg13_hv_nmos w=120u l=1u ng=12 as=26.6p ad=22.8p ps=145.32u pd=124.56u
 XMFS VB ITAIL VSS VSS sg13_hv_nmos w=12u l=1u ng=1 as=4.56p ad=4.56p ps=24.76u pd=24.76u
 
@@ -54,14 +56,4 @@ XREN4 EN4 EN VSS rppd w=16u l=1u
 * emitter bridge, 4 pF (about 8 ohm at 5.25 GHz)
 XCE EP EN cap_cmim w=51.6u l=51.6u
 
-* wire loads
-CWBP BP VSS 20f
-CWBN BN VSS 20f
-CWEP EP VSS 30f
-CWEN EN VSS 30f
-CWCP CP VSS 20f
-CWCN CN VSS 20f
-CWVB VB VSS 20f
-CWIG IGM VSS 20f
-CWIT ITAIL VSS 20f
 .ends gm_stage

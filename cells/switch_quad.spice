@@ -30,8 +30,10 @@ XMP2 VQB PG VDD VDD sg13_hv_pmos w=80u l=2u ng=8 as=19.0p ad=15.2p ps=103.8u pd=
 * Equal arms give the node half of every supply change. The net sink at MID
 * sets its offset below VDD/2 and is tuned so the quad emitters sit midway
 * between VDD-0.8 V and the gm_stage emitters with the LO running.
-XRA VDD MID VSS rppd w=1u l=155u
-XRB MID VSS VSS rppd w=1u l=155u
+* Each arm is drawn in twelve segments. The model adds 1.27 um of length per bend, so
+* l=11.755u b=11 gives the 39.89 kohm of one 155 um segment at tt, within 0.01%.
+XRA VDD MID VSS rppd w=1u l=11.755u b=11
+XRB MID VSS VSS rppd w=1u l=11.755u b=11
 
 * mid-span plus one Vbe
 * XQR runs at 20 uA, about 1/19 of the quad's density, to stay in the bias
@@ -50,17 +52,4 @@ XMPF VQB Y VSS VDD sg13_hv_pmos w=20u l=1u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.
 XCLP LOP VQB cap_cmim w=11.5u l=11.5u
 XCLN LON VQB cap_cmim w=11.5u l=11.5u
 XCQB VQB VSS cap_cmim w=25.8u l=25.8u
-
-* wire loads
-CWLOP LOP VSS 20f
-CWLON LON VSS 20f
-CWCP CP VSS 20f
-CWCN CN VSS 20f
-CWBBP BBP VSS 30f
-CWBBN BBN VSS 30f
-CWVQB VQB VSS 20f
-CWX X VSS 20f
-CWY Y VSS 20f
-CWMID MID VSS 20f
-CWPG PG VSS 20f
 .ends switch_quad
