@@ -187,3 +187,64 @@ otherwise.
      - startup bench, row bias_startup at tt, slow and fast, 10 samples (outputs within
        19.7 mV of VDD - 0.8 V, start-up within 1.56 us); loops bench, row pm_bias_bandgap
        (64.1 deg at slow).
+
+Review of the drawn RF core
+---------------------------
+
+The plan's review of the drawn RF core (DR13) and the failures met while drawing it. Figures
+are from `signoff sim` on the three extracted blocks unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R17 (DR13)
+     - high
+     - Capacitance-only extraction cannot see series resistance in the emitter path, and
+       every ohm there costs 0.2 to 0.4 dB of gain against a 2.06 dB margin. XCE's plates are
+       on Metal5 and TopMetal1 and the ballasts on Metal1; four vias a level would add about
+       9 ohm a side.
+     - Each emitter reaches its ballast and XCE's plate through via arrays at every level
+       and wide upper metal. layout/gm_stage.py prints each path from the kit's sheet and via
+       resistances: 1.00 to 1.02 ohm a path, four in parallel a side, 0.25 ohm on EP and
+       EN against the 1.5 ohm budget. The gm_stage extracts with parasitics = "rc"; signoff
+       gives the nets on npn13G2 terminals no resistance, and the printed figure stands in
+       for that part of the path.
+     - make layout (the printed paths); gain bench on the drawn gm_stage at every corner
+       (row conversion_gain) and make gain-views (doc/gain_views.md).
+   * - R18
+     - high
+     - With both RF blocks extracted, the channel's operating point at fast failed in gmin
+       stepping, source stepping and the transient fallback, though a DC sweep of VDD from
+       0 V reached it. Nodesets converged or not by the rounding of their values.
+     - The configurations fall back to a transient operating point with the supplies ramped
+       over 10 us (optran), which matched the DC sweep within 1 nV. The fixture's IREF has a
+       PMOS source's compliance so that it ramps with the supply; it is 50 uA within
+       0.01 ppm at every operating point.
+     - Every channel bench at fast; the gm and quad benches.
+   * - R19
+     - medium
+     - The gain bench took 28 minutes at fast with the gm_stage's wire resistance extracted,
+       against 30 minutes for a run.
+     - One settled period from 20 ns: 22.248 dB against 22.249 dB over two periods from
+       100 ns (fast, schematic blocks).
+     - gain bench (row conversion_gain).
+   * - R20
+     - medium
+     - A layout slip that puts one quad base on the wrong LO line kept the quad's largest Vce
+       at 1.41 V, under the limit, so no check of the drawn quad could see it.
+     - The quad bench prints the conversion gain through the drawn quad, held at 20 dB by a
+       row of the project's own (quad_gain); X and MID are labelled so the bench runs on a
+       copy with a layout fault.
+     - Planted fault switch_quad_base_on_wrong_lo (15.81 dB at fast against 22.21 dB).
+   * - R21
+     - medium
+     - The load-length fault changed only the schematic, which no channel bench simulates
+       once the quad is drawn, and the layout's load strap sat at a fixed height.
+     - The strap follows the load length, and the fault changes both views.
+     - Planted fault switch_quad_load_length (row bb_flatness, 1.082 dB at slow).

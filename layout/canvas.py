@@ -64,6 +64,78 @@ class Canvas:
             self.square(METALS[level], x, y, PAD)
             self.square(upper, x, y, PAD)
 
+    def mos(self, kind, x, y, w, l, ng, d, g, s, rails, pins, track):
+        """One nmosHV/pmosHV with its gates and strips wired. NMOS face the channel above them and
+        PMOS the channel below, so the gate heads are drawn on that side; a source or drain on a
+        rail net drops straight onto that rail, and every other net gets a pin in `pins` for its
+        spine. Returns the Activ box."""
+        box, square = self.box, self.square
+        finger = w / ng
+        pitch = l + 0.38
+        width = ng * pitch + 0.30
+        self.place("nmosHV" if kind == "n" else "pmosHV", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}, x, y)
+        side = 1 if kind == "n" else -1
+        edge = y + finger if side > 0 else y
+        far = y if side > 0 else y + finger
+
+        # gate heads, one contact each, joined by a Metal1 bar
+        for index in range(ng):
+            gx = x + index * pitch + 0.34
+            box("GatPoly", gx, edge, gx + l, edge + side * 0.53)
+            square("Cont", gx + l / 2, edge + side * 0.38, 0.16)
+        bar = edge + side * 0.39
+        box("Metal1", x, bar - 0.17, x + width, bar + 0.17)
+
+        # source and drain strips
+        rows = {"s": snap(y + finger * (0.3 if side > 0 else 0.7)), "d": snap(y + finger * (0.65 if side > 0 else 0.35))}
+        for terminal, net in (("s", s), ("d", d)):
+            strips = [x + index * pitch + 0.15 for index in range(ng + 1) if index % 2 == (terminal == "d")]
+            if net in rails:
+                for sx in strips:
+                    box("Metal1", sx - 0.15, far + side * 0.3, sx + 0.15, rails[net])
+                continue
+            for sx in strips:
+                square("Metal1", sx, rows[terminal], 0.29)
+                square("Via1", sx, rows[terminal], VIA)
+            box("Metal2", x, rows[terminal] - track / 2, x + width, rows[terminal] + track / 2)
+
+        # spines toward the channel
+        for net, fraction, row, metal in ((g, 0.2, bar, "Metal1"), (s, 0.5, rows["s"], "Metal2"), (d, 0.8, rows["d"], "Metal2")):
+            if net not in rails:
+                pins.append((net, snap(x + fraction * width), row, metal))
+        return db.DBox(x, y, x + width, y + finger)
+
+    def channel(self, pins, track_y, spine, track, clear, reach=None, drawn=()):
+        """Route every pin up or down its own spine (Metal3, or Metal4 for a Metal4 pin) to its net's
+        Metal2 track at track_y, and run each track across its pins. Spines on one metal must keep
+        `clear` apart wherever their spans overlap; two of one net that nearly meet leave a notch,
+        so they count too, as do the spines already `drawn`, (metal, net, x, y0, y1). Stops the
+        script on a clash. Returns each net's (left, right) reach."""
+        reach = dict(reach or {})
+        spines = list(drawn)
+        for net, px, py, metal in pins:
+            ty = track_y[net]
+            layer = "Metal4" if metal == "Metal4" else "Metal3"
+            self.stack(px, py, metal, layer)
+            self.stack(px, ty, "Metal2", layer)
+            self.box(layer, px - spine / 2, min(py, ty) - PAD / 2, px + spine / 2, max(py, ty) + PAD / 2)
+            spines.append((layer, net, px, min(py, ty), max(py, ty)))
+            if layer == "Metal4":
+                spines.append(("Metal3", net, px, ty, ty))
+            low, high = reach.get(net, (px, px))
+            reach[net] = (min(low, px), max(high, px))
+        for net, (low, high) in reach.items():
+            self.box("Metal2", low - PAD / 2, track_y[net] - track / 2, high + PAD / 2, track_y[net] + track / 2)
+
+        clash = [(a, b) for index, a in enumerate(spines) for b in spines[index + 1:]
+                 if a[0] == b[0] and (a[1] != b[1] or abs(a[2] - b[2]) > 0.001) and abs(a[2] - b[2]) < clear
+                 and a[3] - PAD < b[4] and b[3] - PAD < a[4]]
+        for a, b in clash:
+            print("clash", a, b)
+        if clash:
+            sys.exit(1)
+        return reach
+
     def place(self, name, params, x, y, rotation=0, mirror=False):
         """One kit PCell at (x, y); rotation in degrees, counter-clockwise. Returns its placed box."""
         cell = self.layout.create_cell(name, "SG13_dev", params)

@@ -2,7 +2,7 @@
 
 import sys
 
-from canvas import PAD, VIA, Canvas, db, snap
+from canvas import PAD, Canvas, db, snap
 
 GDS = "build/gds/switch_quad.gds"
 PNG = "doc/switch_quad_layout.png"
@@ -17,48 +17,12 @@ GAP = 1.4
 canvas = Canvas("switch_quad")
 box, square, stack, place = canvas.box, canvas.square, canvas.stack, canvas.place
 
-spines = []    # (metal, net, x, y0, y1)
 pins = []      # (net, x, y, metal)
 
 
-# MOS devices
+# MOS devices; returns the right edge
 def mos(kind, x, y, w, l, ng, d, g, s, rails):
-    """One nmosHV/pmosHV with its gates and strips wired. NMOS face the channel above them and
-    PMOS the channel below; a source on a rail net drops straight onto that rail."""
-    finger = w / ng
-    pitch = l + 0.38
-    width = ng * pitch + 0.30
-    place("nmosHV" if kind == "n" else "pmosHV", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}, x, y)
-    side = 1 if kind == "n" else -1
-    edge = y + finger if side > 0 else y
-    far = y if side > 0 else y + finger
-
-    # gate heads, one contact each, joined by a Metal1 bar
-    for index in range(ng):
-        gx = x + index * pitch + 0.34
-        box("GatPoly", gx, edge, gx + l, edge + side * 0.53)
-        square("Cont", gx + l / 2, edge + side * 0.38, 0.16)
-    bar = edge + side * 0.39
-    box("Metal1", x, bar - 0.17, x + width, bar + 0.17)
-
-    # source and drain strips
-    rows = {"s": snap(y + finger * (0.3 if side > 0 else 0.7)), "d": snap(y + finger * (0.65 if side > 0 else 0.35))}
-    for terminal, net in (("s", s), ("d", d)):
-        strips = [x + index * pitch + 0.15 for index in range(ng + 1) if index % 2 == (terminal == "d")]
-        if net in rails:
-            for sx in strips:
-                box("Metal1", sx - 0.15, far + side * 0.3, sx + 0.15, rails[net])
-            continue
-        for sx in strips:
-            square("Metal1", sx, rows[terminal], 0.29)
-            square("Via1", sx, rows[terminal], VIA)
-        box("Metal2", x, rows[terminal] - TRACK / 2, x + width, rows[terminal] + TRACK / 2)
-
-    # spines toward the channel
-    for net, fraction, row, metal in ((g, 0.2, bar, "Metal1"), (s, 0.5, rows["s"], "Metal2"), (d, 0.8, rows["d"], "Metal2")):
-        if net not in rails:
-            pins.append((net, snap(x + fraction * width), row, metal))
-    return x + width
+    return canvas.mos(kind, x, y, w, l, ng, d, g, s, rails, pins, TRACK).right
 
 
 # MIM capacitors
@@ -263,31 +227,7 @@ box("ThickGateOx", nmos_x - 0.8, NMOS_B_Y - 0.8, row_b_right + 0.8, NMOS_B_Y + 6
 box("ThickGateOx", PMOS_X - 1.0, PMOS_Y - 1.4, pmos_right + 1.0, PMOS_Y + 10.0 + 0.8)
 
 # spines and tracks
-reach = {"VDD": vdd_loads}
-for net, px, py, metal in pins:
-    ty = track_y[net]
-    spine = "Metal4" if metal == "Metal4" else "Metal3"
-    if metal != spine:
-        stack(px, py, metal, spine)
-    stack(px, ty, "Metal2", spine)
-    box(spine, px - SPINE / 2, min(py, ty) - PAD / 2, px + SPINE / 2, max(py, ty) + PAD / 2)
-    spines.append((spine, net, px, min(py, ty), max(py, ty)))
-    if spine == "Metal4":
-        spines.append(("Metal3", net, px, ty, ty))
-    low, high = reach.get(net, (px, px))
-    reach[net] = (min(low, px), max(high, px))
-for net, (low, high) in reach.items():
-    box("Metal2", low - PAD / 2, track_y[net] - TRACK / 2, high + PAD / 2, track_y[net] + TRACK / 2)
-
-# Spines on one metal must keep apart wherever their spans overlap. Two of one net that
-# nearly meet leave a notch, so they count too.
-clash = [(a, b) for index, a in enumerate(spines) for b in spines[index + 1:]
-         if a[0] == b[0] and (a[1] != b[1] or abs(a[2] - b[2]) > 0.001) and abs(a[2] - b[2]) < SPINE_CLEAR
-         and a[3] - PAD < b[4] and b[3] - PAD < a[4]]
-if clash:
-    for a, b in clash:
-        print("clash", a, b)
-    sys.exit(1)
+reach = canvas.channel(pins, track_y, SPINE, TRACK, SPINE_CLEAR, {"VDD": vdd_loads})
 
 # port labels on the tracks and rails
 low, high = reach["IQUAD"]

@@ -27,7 +27,7 @@ def schematic_config():
              f'cells = {json.dumps(channel["library"]["cells"])}', f'schematic = {json.dumps(channel["library"]["schematic"])}']
     for cell in drawn:
         lines += ["", "[[cell]]", *(f"{key} = {json.dumps(value)}" for key, value in cell.items())]
-    lines += ["", "[spice]", f'options = {json.dumps(channel["spice"]["options"])}', "",
+    lines += ["", "[spice]", *(f"{key} = {json.dumps(value)}" for key, value in channel["spice"].items()), "",
               "[[bench]]", 'name = "gain"', f"deck = {json.dumps(deck)}"]
     path = OUT / "rf_schematic.toml"
     path.write_text("\n".join(lines) + "\n")

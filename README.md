@@ -78,17 +78,50 @@ Records made outside CI, each by its make target and committed with its generato
 | the model against the transistors at tt (doc/model_check.md) | `make model-check` | high-pass corner 30.06 kHz against 30.23 kHz (0.57%, schematic core); offset against code within 0.88 LSB of make sweep's part |
 | every figure above, tagged model, schematic or extracted, with its plots (doc/datasheet.md) | `make datasheet` | made from the local `make test` run of 2026-12-22 23:48 UTC |
 
-## The drawn offset core
+## The drawn blocks
 
-The offset core (integrator OTA, its common-mode feedback and the steering pair) is drawn by
-layout/offset_core.py, a klayout.db script that places the kit's PCells and wires them with
-explicit paths. `make layout` writes build/gds/offset_core.gds, which is never committed. The
+Three blocks are drawn, each by a short klayout.db script in layout/ that places the kit's PCells
+one at a time and wires them with explicit paths (layout/canvas.py holds the drawing helpers the
+three share). `make layout` writes build/gds/BLOCK.gds, which is never committed, and
+doc/BLOCK_layout.png. Each block's configuration checks DRC, LVS and extraction, and
+signoff/channel.toml gives all three their layouts, so every channel bench simulates the three
+extractions. The bias cell, cm_loop and trim DAC stay schematics with junction areas and
+estimated wire loads; the drawn cells' schematics carry no wire loads.
+
+**Offset core** (231.6 x 75.9 um; signoff/core.toml, bench core, the CMFB phase margin on the
+extracted core alone). The integrator OTA, its common-mode feedback and the steering pair. The
 input pair is split into four quarters in an ABBA row, and the loads, Miller networks, steering
 pair, R_in and C_int are matched pairs side by side. The capacitors lie over the device rows.
-The cell is 231.6 x 75.9 um. signoff/core.toml checks DRC, LVS and extraction and holds the
-CMFB phase margin on the extracted core alone (bench core).
 
 ![offset core layout](doc/offset_core_layout.png)
+
+**gm_stage** (183.0 x 79.2 um; signoff/gm_stage.toml, bench gm, extracted with wire
+resistance). The tails XMTP and XMTN are interdigitated finger by finger in one row with two
+dummies at each end and the reference XMREF at the centre. The eight npn13G2 sit in one row P N N
+P P N N P, each with its rppd ballast below it, over the emitter bridge XCE, with the input
+capacitors at the sides. Each emitter reaches its ballast and XCE's plate through via arrays at
+every level; the script prints each path's series resistance from the kit's sheet and via
+resistances: 1.00 to 1.02 ohm a path, four paths in parallel a side, 0.25 ohm on EP and on EN
+against the 1.5 ohm budget of the architecture. signoff extracts no resistance in the wires to
+an npn13G2 terminal (its note says so), so that printed figure stands in for the part of the
+emitter path that the extraction leaves out.
+
+![gm_stage layout](doc/gm_stage_layout.png)
+
+**Switching quad** (105.3 x 43.6 um; signoff/switch_quad.toml, bench quad). Q1 Q2 over Q4 Q3 as a
+cross-coupled quad, the two rhigh loads side by side, the LO lines to the bases of equal length
+from the centre line, CP, CN, BBP and BBN short and equal on both sides, the LO feeds and their
+decoupling mirrored about the quad. The quad bench also prints the conversion gain through the
+drawn quad, held at the specification's 20 dB by a row of the project's own (quad_gain), which
+catches a quad that stops commutating. X and MID are labelled so that the bench can probe them
+on a copy with a layout fault.
+
+![switch_quad layout](doc/switch_quad_layout.png)
+
+Wire inductance is not extracted. The architecture's estimate is about 0.1 nH for 100 um of RF
+line at 5.25 GHz, 3.3 ohm in quadrature with about 22 ohm of emitter impedance a side, about
+0.1 dB of gain. The connections between blocks at the channel level are not drawn; the
+channel's netlist carries their estimated wire loads.
 
 ## The model
 
@@ -126,7 +159,8 @@ part at three temperatures (doc/model_check.md).
 make trim CORNER=tt SEED=1     # production trim of one mismatched channel: code, offset before and after
 make test                      # unit tests, then the whole sign-off run, as CI does
 make bench CORNER=slow TEMP=-40 VDD=3.0   # the transistor benches at one corner
-make layout                    # the offset core's GDS and its picture
+make layout                    # the three drawn blocks' GDS and their pictures
+make gain-views                # the gain bench with the RF core on its schematic and extracted
 make sweep                     # offset against every trim code at three temperatures
 make crossings                 # every bench at the corner crossings, about 30 minutes on 8 cores
 make mismatch                  # the trim on 100 mismatched parts at tt

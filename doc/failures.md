@@ -174,3 +174,43 @@ The settle bench gives 37.0 us at tt, 40.0 us at slow and 34.5 us at fast, but 4
 wcs passives, 3.0 V and 105 C (make crossings), against the 50 us stretch limit. The case starts
 with the integrator wound up to an output limit, so most of the time is the integrator leaving
 that limit through R_in and C_int, which are largest at wcs.
+
+## Channel at fast: no operating point with the RF core extracted
+With the gm_stage and the switching quad both extracted, the channel's operating point at fast
+(ff, bcs, 3.6 V, 105 C) failed: dynamic and true gmin stepping, source stepping and the
+transient fallback all failed, with the npn13G2 self-heating limiter receiving NaN. Either
+block extracted alone converged, as did tt and slow with both, and so did fast at 27 C, at
+3.3 V or with selft=0 on every npn13G2. A DC sweep of VDD from 0 V reached the same circuit
+without trouble (BBP 2.8049 V at 3.6 V), so the operating point exists and the homotopies
+lose it. Nodesets were tried and rejected: 39 channel nodes converged when rounded to 0.1 V and
+failed when rounded to 0.01 V. Fix: the configurations fall back to ngspice's transient
+operating point with the supplies ramped over 10 us and held to 200 us (optran in [spice]
+init), which gave BBP within 1 nV of the DC sweep. That ramp needs an IREF that comes up with
+the supply: the fixture's ideal 50 uA source pushed its current into IREF while VDD was near
+0 V and stopped the ramp on a timestep error, so IREF now has the compliance of a PMOS source
+(50u tanh(V(VDD, IREF) / 0.1 V), within 0.01 ppm of 50 uA at every bench's operating point).
+
+## Gain bench: 28 minutes at fast with the gm_stage extracted with wire resistance
+The gain bench ran 300 ns and read two periods from 100 ns. With the gm_stage's rc extraction
+it took 28 minutes at fast against the 30-minute limit of a run. Fix: one settled period from
+20 ns, which read 22.248 dB against 22.249 dB for the two later periods at fast on the
+schematics (and 22.249 dB from 30 and from 40 ns).
+
+## Quad fault: a base on the wrong LO line passed the Vce row
+A planted layout slip that straps Q4's base to LON read a largest Vce of 1.411 V at fast on the
+quad bench (1.328 V drawn correctly), under the 1.5 V limit: a quad that stops commutating
+half of its current does not stress its devices. The bench also failed at first under the
+fault, because signoff names an extracted net after a layout label when LVS does not match, and
+the bench's probes of X and MID inside the quad were gone. Fix: X and MID are labelled in the
+layout, and the quad bench prints the conversion gain through the drawn quad, held by a row of
+the project's own at the specification's 20 dB: 22.21 dB drawn correctly at fast, 15.81 dB
+with the slip.
+
+## Load-length fault after the quad was drawn
+The planted load-length fault changed only the schematic. With the quad drawn, the channel
+benches simulate its extraction, so the patch would have failed LVS and left every bench
+unchanged. The layout script also drew the loads' upper Metal1 strap at a fixed height, so a
+longer load would have left its upper head unwired. Fix: the strap follows LOAD_L, and the
+patch changes the length in the schematic and in the layout script alike. At slow the fault
+reads 1.082 dB of flatness against the 1 dB limit (0.427 dB drawn correctly), caught by
+0.08 dB (0.09 dB before the quad was drawn).
