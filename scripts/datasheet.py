@@ -70,14 +70,15 @@ def read_toml(path):
 
 
 def load_config(root, name):
-    """A configuration with its included limits: its rows, corners, cells and model benches."""
+    """A configuration with its included limits: its rows, corners, drawn cells and model benches."""
     config = read_toml(root / "signoff" / f"{name}.toml")
     includes = config.get("include", [])
     tables = [read_toml(root / path) for path in ([includes] if isinstance(includes, str) else includes)] + [config]
-    return {"kind": next((table["kind"] for table in tables if "kind" in table), None),
-            "rows": {row["name"]: row for table in tables for row in table.get("spec", [])},
+    return {"rows": {row["name"]: row for table in tables for row in table.get("spec", [])},
             "corners": [corner["name"] for table in tables for corner in table.get("corner", [])],
-            "cells": [cell for table in tables for cell in table.get("library", {}).get("cells", [])],
+            "drawn": [cell for table in tables for cell in table.get("library", {}).get("cells", [])
+                      if table["library"].get("layout")] +
+                     [cell["name"] for table in tables for cell in table.get("cell", []) if cell.get("layout")],
             "model": {bench["name"] for table in tables for bench in table.get("bench", [])
                       if MODEL_SCRIPT in bench.get("command", "")}}
 
@@ -226,8 +227,8 @@ def gather(root):
         data["rows"] += lines
         data["missing"] += missing
         data["figures"] += [[figure, f"{value:.5g}", name] for figure, value in figures.items() if not figure.startswith("spec.")]
-        if config["kind"] == "analog":
-            data["layouts"] += [need(root / "doc" / f"{cell}_layout.png").name for cell in config["cells"]]
+        data["layouts"] += [need(root / "doc" / f"{cell}_layout.png").name for cell in config["drawn"]
+                            if f"{cell}_layout.png" not in data["layouts"]]
         if name == "channel":
             channel = config
             data["views"] = {bench: ", ".join(dict.fromkeys(line[5] for line in lines

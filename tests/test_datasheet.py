@@ -262,3 +262,18 @@ def test_mismatch_view_must_be_one(tmp_path, old, new):
             mismatch.netlist_of(tmp_path / "values.csv")
     else:
         assert mismatch.netlist_of(tmp_path / "values.csv") == "schematic"
+
+
+def test_a_channel_shows_the_layouts_of_its_drawn_cells_alone(root):
+    edit(root, "signoff/channel.toml", "[[bench]]", '''[library]
+cells = ["bias_cell", "switch_quad"]
+schematic = "cells/{cell}.spice"
+
+[[cell]]
+name = "switch_quad"
+layout = "build/gds/switch_quad.gds"
+
+[[bench]]''')
+    text = made(root)
+    assert text.count("![switch_quad layout](switch_quad_layout.png)") == 1
+    assert "bias_cell_layout" not in text
