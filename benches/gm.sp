@@ -11,10 +11,16 @@ dufel-servo gm_stage npn13G2 collector-emitter voltage, LO and RF running
 .param lo_dc=0 lo_amp=0.3 rf_amp=20m
 xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
 
+* quadrature products for the 10 MHz and 5.25 GHz amplitudes, as in the gain bench
+bbb_i bb_i 0 v=(v(bbp)-v(bbn))*sin(2*pi*10e6*time)
+bbb_q bb_q 0 v=(v(bbp)-v(bbn))*cos(2*pi*10e6*time)
+brf_i rf_i 0 v=(v(rfp)-v(rfn))*sin(2*pi*5.25e9*time)
+brf_q rf_q 0 v=(v(rfp)-v(rfn))*cos(2*pi*5.25e9*time)
+
 * One settled 10 MHz period from 20 ns. At fast on the schematics it read the same
 * maxima as the vce bench's 100 to 200 ns window, within 0.1 mV.
 .control
-save xdut.xcore.cp xdut.xcore.cn xdut.xcore.xgm.nb1 xdut.xcore.xgm.nb2
+save bb_i bb_q rf_i rf_q xdut.xcore.cp xdut.xcore.cn xdut.xcore.xgm.nb1 xdut.xcore.xgm.nb2
 + xdut.xcore.xgm.ep1 xdut.xcore.xgm.ep2 xdut.xcore.xgm.ep3 xdut.xcore.xgm.ep4
 + xdut.xcore.xgm.en1 xdut.xcore.xgm.en2 xdut.xcore.xgm.en3 xdut.xcore.xgm.en4
 tran 2p 120n 0 4p
@@ -30,4 +36,12 @@ foreach emitter en1 en2 en3 en4
   let vce = (vce+next+abs(vce-next))/2
 end
 meas tran vce_max_v max vce from=20n to=120n
+
+* conversion gain through the gm_stage with its wire resistance, at this bench's 20 mV RF
+meas tran bbi integ v(bb_i) from=20n to=120n
+meas tran bbq integ v(bb_q) from=20n to=120n
+meas tran rfi integ v(rf_i) from=20n to=120n
+meas tran rfq integ v(rf_q) from=20n to=120n
+let gain_db = db(sqrt(bbi^2+bbq^2)/sqrt(rfi^2+rfq^2))
+print gain_db
 .endc

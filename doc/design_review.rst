@@ -212,21 +212,26 @@ are from `signoff sim` on the three extracted blocks unless a row says otherwise
      - Each emitter reaches its ballast and XCE's plate through via arrays at every level
        and wide upper metal. layout/gm_stage.py prints each path from the kit's sheet and via
        resistances: 1.00 to 1.02 ohm a path, four in parallel a side, 0.25 ohm on EP and
-       EN against the 1.5 ohm budget. The gm_stage extracts with parasitics = "rc"; signoff
-       gives the nets on npn13G2 terminals no resistance, and the printed figure stands in
-       for that part of the path.
-     - make layout (the printed paths); gain bench on the drawn gm_stage at every corner
-       (row conversion_gain) and make gain-views (doc/gain_views.md).
+       EN against the 1.5 ohm budget. The gm_stage's configuration extracts it with
+       parasitics = "rc"; signoff gives the nets on npn13G2 terminals no resistance, and the
+       printed figure stands in for that part of the path. The channel's benches simulate
+       its wire capacitance alone, for CI time (R22).
+     - make layout (the printed paths); gm bench on the gm_stage with wire resistance (rows
+       gm_vce_max and gm_gain); gain bench on the drawn blocks at every corner (row
+       conversion_gain); make gain-views with and without the wire resistance
+       (doc/gain_views.md).
    * - R18
      - high
      - With both RF blocks extracted, the channel's operating point at fast failed in gmin
-       stepping, source stepping and the transient fallback, though a DC sweep of VDD from
-       0 V reached it. Nodesets converged or not by the rounding of their values.
+       stepping, source stepping and the transient fallback (Sparse 1.3, with and without the
+       gm_stage's wire resistance), though a DC sweep of VDD from 0 V reached it. Nodesets
+       converged or not by the rounding of their values.
      - The configurations fall back to a transient operating point with the supplies ramped
        over 10 us (optran), which matched the DC sweep within 1 nV. The fixture's IREF has a
        PMOS source's compliance so that it ramps with the supply; it is 50 uA within
        0.01 ppm at every operating point.
-     - Every channel bench at fast; the gm and quad benches.
+     - Every channel bench at fast; the gm and quad benches; make gain-views with the wire
+       resistance.
    * - R19
      - medium
      - The gain bench took 28 minutes at fast with the gm_stage's wire resistance extracted,
@@ -248,3 +253,12 @@ are from `signoff sim` on the three extracted blocks unless a row says otherwise
        once the quad is drawn, and the layout's load strap sat at a fixed height.
      - The strap follows the load length, and the fault changes both views.
      - Planted fault switch_quad_load_length (row bb_flatness, 1.082 dB at slow).
+   * - R22
+     - medium
+     - With the gm_stage's wire resistance in every channel bench, an operating point took
+       2.4 times as long as with the RF core on its schematic, and the channel's run would
+       have taken about 42 minutes against 30 for CI.
+     - The channel's benches simulate the gm_stage's wire capacitance alone, solved with KLU.
+       The wire resistance is judged on the gm_stage's own bench (gm_gain, gm_vce_max) and
+       recorded in the channel's gain by make gain-views.
+     - gm bench (rows gm_vce_max, gm_gain); make gain-views; the CI time in the README.

@@ -35,7 +35,7 @@ RECORDS = {  # make target: its files in doc/, the first one linked
     "mismatch": ["mismatch.md", "mismatch.csv", "mismatch.png"],
     "model-check": ["model_check.md", "model_sweep.csv", "model_settle.csv"],
 }
-GAIN_HEADER = "| Corner | Schematic (dB) | Extracted (dB) | Layout cost (dB) |"
+GAIN_HEADER = "| Corner | Schematic (dB) | Extracted (dB) | Layout cost (dB) | With wire resistance (dB) |"
 
 
 class DatasheetError(Exception):

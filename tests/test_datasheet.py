@@ -105,7 +105,8 @@ def test_every_record_is_named_by_its_commit_and_linked(root):
         assert f"- [{paths[0]}]({paths[0]}), by make {target} at {commit}" in text
     gain = "## Conversion gain on the schematic and extracted\n\nBy make gain-views"
     assert gain in text
-    assert "| Corner | Schematic (dB) | Extracted (dB) | Layout cost (dB) |\n|---|---|---|---|\n| tt | 24.31 |" in text
+    assert ("| Corner | Schematic (dB) | Extracted (dB) | Layout cost (dB) | With wire resistance (dB) |\n"
+            "|---|---|---|---|---|\n| tt | 24.31 |") in text
 
 
 def test_a_record_changed_since_its_commit_says_so(root):
@@ -227,7 +228,7 @@ def test_a_missing_file_fails(root, capsys, place):
     ("doc/model_settle.csv", "20,0.54", "2,0.54", ["model_settle.csv:", "does not rise"]),
     ("doc/gain_views.md", "| slow | 23.02 |", "| slow | 23.O2 |", ["gain_views.md", "slow", "not a number"]),
     ("doc/gain_views.md", "| Layout cost (dB) |", "| Cost (dB) |", ["gain_views.md", "Layout cost (dB)"]),
-    ("doc/gain_views.md", "| fast | 22.75 | 22.12 | 0.63 |\n", "", ["gain_views.md", "tt, slow, fast"]),
+    ("doc/gain_views.md", "| fast | 22.75 | 22.12 | 0.63 | 22.05 |\n", "", ["gain_views.md", "tt, slow, fast"]),
     ("signoff/pending", "model-check                 the model is not built yet", "model-check", ["pending", "model-check"]),
 ])
 def test_a_garbled_input_fails(root, capsys, place, old, new, words):

@@ -85,7 +85,10 @@ one at a time and wires them with explicit paths (layout/canvas.py holds the dra
 three share). `make layout` writes build/gds/BLOCK.gds, which is never committed, and
 doc/BLOCK_layout.png. Each block's configuration checks DRC, LVS and extraction, and
 signoff/channel.toml gives all three their layouts, so every channel bench simulates the three
-extractions. The bias cell, cm_loop and trim DAC stay schematics with junction areas and
+extractions with their wire capacitance. The gm_stage's wire resistance is simulated in its own
+configuration and recorded in the channel's gain by `make gain-views`, but not in the channel's
+benches: there it made every operating point 2.4 times slower and would have taken CI to about
+42 minutes (doc/failures.md). The bias cell, cm_loop and trim DAC stay schematics with junction areas and
 estimated wire loads; the drawn cells' schematics carry no wire loads.
 
 **Offset core** (231.6 x 75.9 um; signoff/core.toml, bench core, the CMFB phase margin on the
@@ -96,7 +99,8 @@ pair, R_in and C_int are matched pairs side by side. The capacitors lie over the
 ![offset core layout](doc/offset_core_layout.png)
 
 **gm_stage** (183.0 x 79.2 um; signoff/gm_stage.toml, bench gm, extracted with wire
-resistance). The tails XMTP and XMTN are interdigitated finger by finger in one row with two
+resistance; its rows gm_vce_max and gm_gain hold the largest Vce and the conversion gain
+through it at 3.6 V). The tails XMTP and XMTN are interdigitated finger by finger in one row with two
 dummies at each end and the reference XMREF at the centre. The eight npn13G2 sit in one row P N N
 P P N N P, each with its rppd ballast below it, over the emitter bridge XCE, with the input
 capacitors at the sides. Each emitter reaches its ballast and XCE's plate through via arrays at

@@ -177,7 +177,8 @@ that limit through R_in and C_int, which are largest at wcs.
 
 ## Channel at fast: no operating point with the RF core extracted
 With the gm_stage and the switching quad both extracted, the channel's operating point at fast
-(ff, bcs, 3.6 V, 105 C) failed: dynamic and true gmin stepping, source stepping and the
+(ff, bcs, 3.6 V, 105 C) failed with the Sparse 1.3 solver, with or without the gm_stage's wire
+resistance: dynamic and true gmin stepping, source stepping and the
 transient fallback all failed, with the npn13G2 self-heating limiter receiving NaN. Either
 block extracted alone converged, as did tt and slow with both, and so did fast at 27 C, at
 3.3 V or with selft=0 on every npn13G2. A DC sweep of VDD from 0 V reached the same circuit
@@ -214,3 +215,16 @@ longer load would have left its upper head unwired. Fix: the strap follows LOAD_
 patch changes the length in the schematic and in the layout script alike. At slow the fault
 reads 1.082 dB of flatness against the 1 dB limit (0.427 dB drawn correctly), caught by
 0.08 dB (0.09 dB before the quad was drawn).
+
+## Channel run time with the gm_stage's wire resistance
+With the gm_stage extracted with wire resistance (1352 resistors) in every channel bench, an
+operating point at tt took 23.6 s against 10.0 s with the RF core on its schematic, and a trim
+sample, whose 23 operating points each needed gmin stepping, took 18 minutes on a loaded
+machine. The channel's spec check took 1054 s before, so it would have taken about 42 minutes,
+past the 30 minutes CI may take. Fix: the channel's benches simulate the gm_stage with wire
+capacitance alone, and KLU solves them (19.3 s against 23.6 s for Sparse 1.3 on the same
+operating point). The wire resistance is simulated where it matters and is cheap: the
+gm_stage's own configuration holds its Vce and a conversion-gain row (gm_gain) on the
+extraction with resistance, and make gain-views records the channel's gain with it at every
+corner. With capacitance alone and KLU, the fast operating point converges in gmin stepping
+again; the transient fallback stays for the view with resistance.
