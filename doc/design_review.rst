@@ -192,7 +192,7 @@ Review of the drawn RF core
 ---------------------------
 
 The plan's review of the drawn RF core (DR13) and the failures met while drawing it. Figures
-are from `signoff sim` on the three extracted blocks unless a row says otherwise.
+are from `signoff sim` with the three blocks extracted unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -214,24 +214,22 @@ are from `signoff sim` on the three extracted blocks unless a row says otherwise
        resistances: 1.00 to 1.02 ohm a path, four in parallel a side, 0.25 ohm on EP and
        EN against the 1.5 ohm budget. The gm_stage's configuration extracts it with
        parasitics = "rc"; signoff gives the nets on npn13G2 terminals no resistance, and the
-       printed figure stands in for that part of the path. The channel's benches simulate
-       its wire capacitance alone, for CI time (R22).
+       printed figure stands in for that part of the path.
      - make layout (the printed paths); gm bench on the gm_stage with wire resistance (rows
-       gm_vce_max and gm_gain); gain bench on the drawn blocks at every corner (row
-       conversion_gain); make gain-views with and without the wire resistance
-       (doc/gain_views.md).
+       gm_vce_max and gm_gain); make gain-views with and without the wire resistance
+       (doc/gain_views.md). The channel's benches do not simulate the extraction yet (R18).
    * - R18
      - high
      - With both RF blocks extracted, the channel's operating point at fast failed in gmin
        stepping, source stepping and the transient fallback (Sparse 1.3, with and without the
        gm_stage's wire resistance), though a DC sweep of VDD from 0 V reached it. Nodesets
        converged or not by the rounding of their values.
-     - The configurations fall back to a transient operating point with the supplies ramped
-       over 10 us (optran), which matched the DC sweep within 1 nV. The fixture's IREF has a
-       PMOS source's compliance so that it ramps with the supply; it is 50 uA within
-       0.01 ppm at every operating point.
-     - Every channel bench at fast; the gm and quad benches; make gain-views with the wire
-       resistance.
+     - Open. The fixture's IREF has a PMOS source's compliance (50 uA within 0.01 ppm at
+       every operating point), after which one channel at fast converged in gmin stepping, but
+       the loops bench (twelve channels) still found no operating point at fast and the
+       trim's readings at 3.6 V and 105 C failed (R23). signoff/channel.toml lists the offset
+       core's layout alone until this is solved.
+     - make gain-views (the gain on the extracted RF core); the gm and quad benches.
    * - R19
      - medium
      - The gain bench took 28 minutes at fast with the gm_stage's wire resistance extracted,
@@ -250,15 +248,25 @@ are from `signoff sim` on the three extracted blocks unless a row says otherwise
    * - R21
      - medium
      - The load-length fault changed only the schematic, which no channel bench simulates
-       once the quad is drawn, and the layout's load strap sat at a fixed height.
+       once the quad is listed with its layout, and the layout's load strap sat at a fixed
+       height.
      - The strap follows the load length, and the fault changes both views.
-     - Planted fault switch_quad_load_length (row bb_flatness, 1.082 dB at slow).
+     - Planted fault switch_quad_load_length (row bb_flatness; 1.082 dB at slow with the
+       quad extracted).
    * - R22
      - medium
      - With the gm_stage's wire resistance in every channel bench, an operating point took
        2.4 times as long as with the RF core on its schematic, and the channel's run would
        have taken about 42 minutes against 30 for CI.
-     - The channel's benches simulate the gm_stage's wire capacitance alone, solved with KLU.
-       The wire resistance is judged on the gm_stage's own bench (gm_gain, gm_vce_max) and
-       recorded in the channel's gain by make gain-views.
-     - gm bench (rows gm_vce_max, gm_gain); make gain-views; the CI time in the README.
+     - The channel's benches were run with the gm_stage's wire capacitance alone; its wire
+       resistance is judged on the gm_stage's own bench (gm_gain, gm_vce_max) and recorded in
+       the channel's gain by make gain-views.
+     - gm bench (rows gm_vce_max, gm_gain); make gain-views.
+   * - R23
+     - high
+     - With the RF core extracted, the trim's reading at 3.6 V and 105 C found no operating
+       point at tt and fast, even with a looser tolerance and a larger gmin.
+     - Such a point is reached by a DC sweep of the supply from 3.0 V in 10 mV steps at the
+       point's temperature and code, and read at the sweep's last point; a sweep that stops
+       short fails the trim. Not yet run to its end on ngspice (doc/failures.md).
+     - tests/test_reader.py (a point reached by the sweep, a sweep that stops short).

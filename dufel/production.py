@@ -27,6 +27,14 @@ REPEAT_TOLERANCE = 20e-6
 # solved again with a looser tolerance and then a larger gmin, each set back after.
 RETRIES = (("reltol=1e-5", "reltol=1e-6"), ("gmin=1e-10", "gmin=1e-12"))
 
+# Where those fail too (3.6 V and 105 C with the RF core extracted), the point is reached by
+# continuation: a DC sweep of the supply from the lowest held supply (3.0 V, where every point
+# converged) in 10 mV steps at the point's temperature and code, each step starting from the
+# last one's solution. The reading is the sweep's last point.
+SWEEP_FROM = 3.0
+SWEEP_STEP = 0.01
+LAST = "v(bbp)[length(v(bbp))-1]-v(bbn)[length(v(bbn))-1]"
+
 
 @dataclass
 class Held:
@@ -72,13 +80,17 @@ class Channel:
         self.code = code
 
     def operating_point(self):
+        """Solve the point; returns the expression that reads the output offset from it."""
         try:
             text = self.session.command("op")
         except SpiceError:
             text = self.retry()
+        if text is None:
+            return LAST
         temps = {float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
         if temps != {self.temp}:
             raise SpiceError(f"the operating point ran at {sorted(temps)} C, not {self.temp} C")
+        return "v(bbp)-v(bbn)"
 
     def retry(self):
         """Solve the same operating point again with other convergence settings."""
@@ -90,7 +102,21 @@ class Channel:
                 continue
             finally:
                 self.session.command(f"option {back}")
-        raise SpiceError(f"no operating point at {self.vdd} V, {self.temp} C, code {self.code}")
+        return self.continuation()
+
+    def continuation(self):
+        """Reach the point by a DC sweep of the supply from SWEEP_FROM; returns None."""
+        where = f"{self.vdd} V, {self.temp} C, code {self.code}"
+        if self.vdd <= SWEEP_FROM:
+            raise SpiceError(f"no operating point at {where}")
+        try:
+            self.session.command(f"dc vsupply {SWEEP_FROM:g} {self.vdd:g} {SWEEP_STEP:g}")
+            points = self.session.print_value("length(v(bbp))")
+        except SpiceError as error:
+            raise SpiceError(f"no operating point at {where}: {error}") from None
+        if points != round((self.vdd - SWEEP_FROM) / SWEEP_STEP) + 1:
+            raise SpiceError(f"no operating point at {where}: the supply sweep stopped after {points:g} points")
+        return None
 
     def read(self, code):
         """Output offset V(BBP) - V(BBN), averaged over the two static LO states."""
@@ -98,8 +124,7 @@ class Channel:
         total = 0.0
         for state in (LO_STATIC, -LO_STATIC):
             self.session.command(f"alter vlo dc={state}")
-            self.operating_point()
-            total += self.session.print_value("v(bbp)-v(bbn)")
+            total += self.session.print_value(self.operating_point())
         return total / 2
 
 

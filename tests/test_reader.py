@@ -150,9 +150,56 @@ def test_a_failed_operating_point_is_solved_again():
 def test_an_operating_point_that_never_converges_fails():
     class Never(FakeChannel):
         def command(self, line, check=True):
-            if line == "op":
+            if line == "op" or line.startswith("dc vsupply "):
                 raise SpiceError("'op' failed: Error: Transient op failed, timestep too small")
             return "" if line.startswith("option ") and "temp" not in line else super().command(line, check)
 
     with pytest.raises(SpiceError, match="no operating point"):
         production.trim(Never())
+
+
+class Continued(FakeChannel):
+    """Its operating point never converges at 3.6 V and 105 C, where a supply sweep reaches it."""
+
+    def __init__(self, **kwargs):
+        super().__init__(**kwargs)
+        self.sweeps = []
+
+    def command(self, line, check=True):
+        if line.startswith("option ") and not line.startswith("option temp="):
+            return ""
+        if line == "op" and (self.sources["vsupply"], self.temp) == (3.6, 105.0):
+            raise SpiceError("'op' failed: Error: Transient op failed, timestep too small")
+        if match := re.fullmatch(r"dc vsupply (\S+) (\S+) (\S+)", line):
+            start, stop, step = (float(field) for field in match.groups())
+            self.sweeps.append((start, stop, step))
+            self.points = round((stop - start) / step) + 1
+            assert stop == self.sources["vsupply"]
+            super().command("op")
+            return ""
+        return super().command(line, check)
+
+    def print_value(self, expression):
+        if expression == "length(v(bbp))":
+            return self.points
+        if expression == production.LAST:
+            return self.result
+        return super().print_value(expression)
+
+
+def test_a_point_that_never_converges_is_reached_by_a_supply_sweep():
+    drift = {(3.6, 105.0): -0.6}
+    fake = Continued(base_mv=3.1, drift=lambda vdd, temp: drift.get((vdd, temp), 0.0))
+    report = production.trim(fake)
+    assert report.code == 11
+    assert set(fake.sweeps) == {(3.0, 3.6, 0.01)}
+    assert report.residual() == pytest.approx(0.625e-3)
+
+
+def test_a_supply_sweep_that_stops_short_fails():
+    class Short(Continued):
+        def print_value(self, expression):
+            return 40 if expression == "length(v(bbp))" else super().print_value(expression)
+
+    with pytest.raises(SpiceError, match="stopped after 40 points"):
+        production.trim(Short(base_mv=3.1))

@@ -72,7 +72,8 @@ Records made outside CI, each by its make target and committed with its generato
 
 | Record | Target | Result |
 |---|---|---|
-| every bench at eight corner crossings (doc/crossings.md) | `make crossings` | every row met; largest Vce 1.39 V (ss, wcs, 3.0 V, 105 C, run at 3.6 V); smallest gain 22.06 dB; power-up settling on the model 49.5 us (ss, wcs, 3.0 V, 105 C) |
+| every bench at eight corner crossings (doc/crossings.md) | `make crossings` | made before the RF core was drawn, with its schematics' wire loads, and not run again since: every row met; largest Vce 1.39 V (ss, wcs, 3.0 V, 105 C, run at 3.6 V); smallest gain 22.06 dB; power-up settling on the model 49.5 us (ss, wcs, 3.0 V, 105 C) |
+| the gain bench on the RF core's schematic, extracted, and extracted with the gm_stage's wire resistance, at tt, slow and fast (doc/gain_views.md) | `make gain-views` | GAINVIEWS |
 | trim of 100 mismatched parts at tt (doc/mismatch.md) | `make mismatch` | worst residual 0.41 mV; 0.94 mV sigma before trim |
 | offset against all 32 codes at -40, 27 and 105 C on one part (doc/trim_sweep.md) | `make sweep` | step 0.589, 0.596 and 0.608 mV a code |
 | the model against the transistors at tt (doc/model_check.md) | `make model-check` | high-pass corner 30.06 kHz against 30.23 kHz (0.57%, schematic core); offset against code within 0.88 LSB of make sweep's part |
@@ -83,13 +84,18 @@ Records made outside CI, each by its make target and committed with its generato
 Three blocks are drawn, each by a short klayout.db script in layout/ that places the kit's PCells
 one at a time and wires them with explicit paths (layout/canvas.py holds the drawing helpers the
 three share). `make layout` writes build/gds/BLOCK.gds, which is never committed, and
-doc/BLOCK_layout.png. Each block's configuration checks DRC, LVS and extraction, and
-signoff/channel.toml gives all three their layouts, so every channel bench simulates the three
-extractions with their wire capacitance. The gm_stage's wire resistance is simulated in its own
-configuration and recorded in the channel's gain by `make gain-views`, but not in the channel's
-benches: there it made every operating point 2.4 times slower and would have taken CI to about
-42 minutes (doc/failures.md). The bias cell, cm_loop and trim DAC stay schematics with junction areas and
-estimated wire loads; the drawn cells' schematics carry no wire loads.
+doc/BLOCK_layout.png. Each block's configuration checks DRC, LVS and extraction and runs its own
+bench on the extraction. The drawn cells' schematics carry no wire loads, since their
+extractions hold them.
+
+signoff/channel.toml lists the offset core's layout alone, so the channel's benches simulate the
+gm_stage and the switching quad on their schematics, now without wire loads. Both RF blocks were
+listed there with their layouts during this work, and the channel's operating point at fast then
+failed: with the Sparse solver in every homotopy, then, once the fixture's IREF had a PMOS
+source's compliance, still in the loops bench (twelve channels) and in the trim's readings at
+3.6 V and 105 C. The channel with the RF core extracted is therefore not signed off; the
+conversion gain that it loses by its layout is recorded by `make gain-views` (doc/gain_views.md)
+and is stated in the results below. doc/failures.md holds each attempt.
 
 **Offset core** (231.6 x 75.9 um; signoff/core.toml, bench core, the CMFB phase margin on the
 extracted core alone). The integrator OTA, its common-mode feedback and the steering pair. The
@@ -122,10 +128,11 @@ on a copy with a layout fault.
 
 ![switch_quad layout](doc/switch_quad_layout.png)
 
-Wire inductance is not extracted. The architecture's estimate is about 0.1 nH for 100 um of RF
-line at 5.25 GHz, 3.3 ohm in quadrature with about 22 ohm of emitter impedance a side, about
-0.1 dB of gain. The connections between blocks at the channel level are not drawn; the
-channel's netlist carries their estimated wire loads.
+Not extracted: wire inductance (the architecture's estimate is about 0.1 nH for 100 um of RF line
+at 5.25 GHz, 3.3 ohm in quadrature with about 22 ohm of emitter impedance a side, about 0.1 dB
+of gain); wire resistance on the nets at npn13G2 terminals (the printed emitter-path figure
+stands in); and the connections between blocks at the channel level, which are not drawn and
+whose estimated wire loads the channel's netlist carries.
 
 ## The model
 
@@ -177,7 +184,10 @@ held in each static state, and averages the two. A binary search over the five b
 MSB is followed by a reading of the neighbouring code across the sign change, and the nearer
 of the two codes is kept and read again. The same ngspice process then reads the held code at
 the corner's own supply and temperature and at the four extremes of 3.0/3.6 V and -40/105 C,
-and reads the first code again to prove that the part did not change.
+and reads the first code again to prove that the part did not change. A point that ngspice
+cannot solve directly, even with a looser tolerance or a larger gmin (3.6 V and 105 C with the
+RF core extracted), is reached by a DC sweep of the supply from 3.0 V in 10 mV steps at its
+temperature and read at the sweep's last point.
 
 ## Tools
 

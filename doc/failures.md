@@ -184,12 +184,21 @@ block extracted alone converged, as did tt and slow with both, and so did fast a
 3.3 V or with selft=0 on every npn13G2. A DC sweep of VDD from 0 V reached the same circuit
 without trouble (BBP 2.8049 V at 3.6 V), so the operating point exists and the homotopies
 lose it. Nodesets were tried and rejected: 39 channel nodes converged when rounded to 0.1 V and
-failed when rounded to 0.01 V. Fix: the configurations fall back to ngspice's transient
-operating point with the supplies ramped over 10 us and held to 200 us (optran in [spice]
-init), which gave BBP within 1 nV of the DC sweep. That ramp needs an IREF that comes up with
-the supply: the fixture's ideal 50 uA source pushed its current into IREF while VDD was near
-0 V and stopped the ramp on a timestep error, so IREF now has the compliance of a PMOS source
-(50u tanh(V(VDD, IREF) / 0.1 V), within 0.01 ppm of 50 uA at every bench's operating point).
+failed when rounded to 0.01 V. A transient operating point with the supplies ramped over 10 us
+and held to 200 us (ngspice's optran) gave BBP within 1 nV of the DC sweep, but only once IREF
+came up with the supply: the fixture's ideal 50 uA source pushed its current into IREF while
+VDD was near 0 V and stopped the ramp on a timestep error. Fix: IREF has the compliance of a
+PMOS source (50u tanh(V(VDD, IREF) / 0.1 V), within 0.01 ppm of 50 uA at every bench's
+operating point). With it, and the gm_stage's wire capacitance alone (below), the fast
+operating point converges in gmin stepping again. The ramped transient stayed in the
+configurations for one run and was taken out: in the trim bench, after it failed on a timestep
+at 3.6 V and 105 C and the retry solved the point, every later reading of the part was
+0.0000 mV. Only make gain-views uses it, for its view with the gm_stage's wire resistance.
+With the compliance IREF the loops bench (twelve channels) still found no operating point at
+fast, in any homotopy or in the transient fallback, after 17 minutes, and the trim's readings at
+3.6 V and 105 C still failed (below). The channel's configuration therefore lists the offset
+core's layout alone again, and the channel with the RF core extracted is not signed off; make
+gain-views records what its layout costs in gain.
 
 ## Gain bench: 28 minutes at fast with the gm_stage extracted with wire resistance
 The gain bench ran 300 ns and read two periods from 100 ns. With the gm_stage's rc extraction
@@ -208,23 +217,34 @@ the project's own at the specification's 20 dB: 22.21 dB drawn correctly at fast
 with the slip.
 
 ## Load-length fault after the quad was drawn
-The planted load-length fault changed only the schematic. With the quad drawn, the channel
-benches simulate its extraction, so the patch would have failed LVS and left every bench
-unchanged. The layout script also drew the loads' upper Metal1 strap at a fixed height, so a
+The planted load-length fault changed only the schematic. With the quad listed with its layout
+in the channel, the channel benches simulate its extraction, so the patch would have failed LVS
+and left every bench unchanged. The layout script also drew the loads' upper Metal1 strap at a fixed height, so a
 longer load would have left its upper head unwired. Fix: the strap follows LOAD_L, and the
-patch changes the length in the schematic and in the layout script alike. At slow the fault
-reads 1.082 dB of flatness against the 1 dB limit (0.427 dB drawn correctly), caught by
-0.08 dB (0.09 dB before the quad was drawn).
+patch changes the length in the schematic and in the layout script alike. At slow, with the
+quad extracted, the fault read 1.082 dB of flatness against the 1 dB limit (0.427 dB drawn
+correctly), caught by 0.08 dB (0.09 dB before the quad was drawn).
 
 ## Channel run time with the gm_stage's wire resistance
 With the gm_stage extracted with wire resistance (1352 resistors) in every channel bench, an
 operating point at tt took 23.6 s against 10.0 s with the RF core on its schematic, and a trim
 sample, whose 23 operating points each needed gmin stepping, took 18 minutes on a loaded
 machine. The channel's spec check took 1054 s before, so it would have taken about 42 minutes,
-past the 30 minutes CI may take. Fix: the channel's benches simulate the gm_stage with wire
-capacitance alone, and KLU solves them (19.3 s against 23.6 s for Sparse 1.3 on the same
-operating point). The wire resistance is simulated where it matters and is cheap: the
-gm_stage's own configuration holds its Vce and a conversion-gain row (gm_gain) on the
-extraction with resistance, and make gain-views records the channel's gain with it at every
-corner. With capacitance alone and KLU, the fast operating point converges in gmin stepping
-again; the transient fallback stays for the view with resistance.
+past the 30 minutes CI may take. The channel's benches were then run with the gm_stage's wire
+capacitance alone, which met the run time at tt, while the wire resistance was simulated on the
+gm_stage's own bench (rows gm_vce_max and gm_gain) and by make gain-views. KLU was tried as the
+solver (19.3 s against 23.6 s for Sparse 1.3 on one operating point with resistance), but with
+the trim deck's reltol of 1e-6 its first operating point had not finished after 17 minutes, so
+the channel stays on Sparse 1.3.
+
+## Trim: no operating point at 3.6 V and 105 C with the RF core extracted
+With all three blocks extracted, the trim bench's reading at 3.6 V and 105 C failed at tt and at
+fast: gmin stepping, source stepping, the transient fallback and both retries (reltol 1e-5,
+gmin 1e-10) all failed at the trim deck's tolerances (reltol 1e-6, vntol 1 nV), on both
+samples tried. A DC sweep of the temperature from 27 C failed at its first point, 3.6 V and
+27 C. The trim now reaches such a point by continuation, a DC sweep of the supply from 3.0 V
+(where every held point converged) in 10 mV steps at the point's temperature and code, each
+step starting from the last one's solution, and reads the output offset at the sweep's last
+point; the sweep must reach the point's supply, or the trim fails. tests/test_reader.py covers
+it on a stand-in session; on ngspice it was not run to its end here, since the runs were
+stopped when the RF core came out of the channel's configuration.
