@@ -2,17 +2,7 @@
 .param code=16 lo_dc=0.3 lo_amp=0 flo=5.24g rf_amp=0 frf=5.25g
 
 vsupply vdd 0 {vdd}
-xiref vdd iref iref_source
-
-* IREF, 50 uA from VDD with the compliance of the PMOS source that feeds it in use: the
-* current falls as V(IREF) comes within a few hundred mV of VDD, and is 50 uA within 0.01 ppm
-* with 1 V or more across it (1.32 V at slow, 3.0 V, where V(IREF) is highest). With an ideal
-* source the extracted channel's operating point at fast failed in gmin and source stepping,
-* and a transient operating point that ramps the supplies (make gain-views) stopped on a
-* timestep error, because the source pushed its 50 uA into IREF while VDD was near 0 V.
-.subckt iref_source vdd out
-bref vdd out i=50u*tanh((v(vdd)-v(out))/0.1)
-.ends iref_source
+iref vdd iref 50u
 
 * RF port, 100 ohm differential with its centre grounded
 vrfp rf_sp 0 dc 0 sin(0 {rf_amp/2} {frf})

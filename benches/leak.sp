@@ -5,7 +5,7 @@ dufel-servo output offset made by LO leakage into the RF port
 xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
 
 * the same channel with no leakage, its own RF termination, as the reference
-xiref_ref vdd iref_ref iref_source
+iref_ref vdd iref_ref 50u
 xref vdd 0 rfp_ref rfn_ref lop lon bbp_ref bbn_ref iref_ref trim0 trim1 trim2 trim3 trim4 channel
 rrfp_ref rfp_ref 0 50
 rrfn_ref rfn_ref 0 50

@@ -84,17 +84,17 @@ xtail_v vdd ir9 rfp rfn lop lon trim0 trim1 trim2 trim3 trim4 bb9p bb9n open_tai
 xtail_i vdd ir10 rfp rfn lop lon trim0 trim1 trim2 trim3 trim4 bb10p bb10n open_tail i=1
 xgap_v vdd ir11 rfp rfn lop lon trim0 trim1 trim2 trim3 trim4 bb11p bb11n open_bandgap v=1
 xgap_i vdd ir12 rfp rfn lop lon trim0 trim1 trim2 trim3 trim4 bb12p bb12n open_bandgap i=1
-xiref2 vdd ir2 iref_source
-xiref3 vdd ir3 iref_source
-xiref4 vdd ir4 iref_source
-xiref5 vdd ir5 iref_source
-xiref6 vdd ir6 iref_source
-xiref7 vdd ir7 iref_source
-xiref8 vdd ir8 iref_source
-xiref9 vdd ir9 iref_source
-xiref10 vdd ir10 iref_source
-xiref11 vdd ir11 iref_source
-xiref12 vdd ir12 iref_source
+iref2 vdd ir2 50u
+iref3 vdd ir3 50u
+iref4 vdd ir4 50u
+iref5 vdd ir5 50u
+iref6 vdd ir6 50u
+iref7 vdd ir7 50u
+iref8 vdd ir8 50u
+iref9 vdd ir9 50u
+iref10 vdd ir10 50u
+iref11 vdd ir11 50u
+iref12 vdd ir12 50u
 cload2 bb2p bb2n 2p
 cload3 bb3p bb3n 2p
 cload4 bb4p bb4n 2p
