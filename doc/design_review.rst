@@ -224,11 +224,12 @@ are from `signoff sim` with the three blocks extracted unless a row says otherwi
        stepping, source stepping and the transient fallback (Sparse 1.3, with and without the
        gm_stage's wire resistance), though a DC sweep of VDD from 0 V reached it. Nodesets
        converged or not by the rounding of their values.
-     - Open. The fixture's IREF has a PMOS source's compliance (50 uA within 0.01 ppm at
-       every operating point), after which one channel at fast converged in gmin stepping, but
+     - Open. With the fixture's IREF given a PMOS source's compliance (50 uA within 0.01 ppm
+       at every operating point), one channel at fast converged in gmin stepping, but
        the loops bench (twelve channels) still found no operating point at fast and the
        trim's readings at 3.6 V and 105 C failed (R23). signoff/channel.toml lists the offset
-       core's layout alone until this is solved.
+       core's layout alone until this is solved, and the fixture's IREF is the ideal source
+       again (doc/failures.md).
      - make gain-views (the gain on the extracted RF core); the gm and quad benches.
    * - R19
      - medium

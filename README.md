@@ -24,14 +24,20 @@ trim code at 27 C and 3.3 V, and the code is then held over 3.0 to 3.6 V and -40
 
 ## Results
 
-The figures below are from one run of `make test` (both `signoff run` configurations) on
-2026-12-22 at commit 752ee8e, at the corners tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V,
--40 C) and fast (ff, bcs passives, 3.6 V, 105 C). Both runs end SIGNOFF PASS. The offset core is
-drawn and every channel bench simulates its extraction (capacitance only). The other five
-blocks are schematics with junction areas and estimated wire loads, so signoff labels the
-channel's figures "schematic". The model and settle rows are figures of the Verilog-A model,
-whose parameters come from block runs at the same corner. The worst corner is given. Mismatch
-rows use 10 fixed-seed samples a corner. doc/datasheet.md holds the same run with its curves.
+The channel figures in the table below are from the last landing's `make test` run (commit
+752ee8e, 2026-12-22), when the gm_stage and the switching quad were schematics with estimated
+wire loads; they have not been re-read since the RF core was drawn. The channel now simulates
+those two blocks' schematics without wire loads and the offset core's extraction, and loses
+0.19 to 0.20 dB of conversion gain to the RF core's layout (21.90 dB at fast with the gm_stage's
+wire resistance, make gain-views). The last clean-clone CI run of this work (commit 6184fca,
+2026-12-23, started 08:49 UTC) ended SIGNOFF PASS on core.toml, gm_stage.toml (gm_vce_max
+1.21 V, gm_gain met) and switch_quad.toml (quad_vce_max 1.33 V, quad_gain 22.2 dB at fast, its
+planted layout fault caught), and was still running channel.toml, 23 minutes in, when the work
+stopped; an earlier CI run at a2af048 failed the channel's suppress bench at fast (no operating
+point), which 6184fca addresses. Its channel verdict and CI time are therefore not stated here.
+The corners are tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C) and fast (ff, bcs
+passives, 3.6 V, 105 C). The model and settle rows are figures of the Verilog-A model. Mismatch
+rows use 10 fixed-seed samples a corner.
 
 | Row | Limit | Figure | Bench, view |
 |---|---|---|---|
@@ -73,7 +79,7 @@ Records made outside CI, each by its make target and committed with its generato
 | Record | Target | Result |
 |---|---|---|
 | every bench at eight corner crossings (doc/crossings.md) | `make crossings` | made before the RF core was drawn, with its schematics' wire loads, and not run again since: every row met; largest Vce 1.39 V (ss, wcs, 3.0 V, 105 C, run at 3.6 V); smallest gain 22.06 dB; power-up settling on the model 49.5 us (ss, wcs, 3.0 V, 105 C) |
-| the gain bench on the RF core's schematic, extracted, and extracted with the gm_stage's wire resistance, at tt, slow and fast (doc/gain_views.md) | `make gain-views` | GAINVIEWS |
+| the gain bench on the RF core's schematic, extracted, and extracted with the gm_stage's wire resistance, at tt, slow and fast (doc/gain_views.md) | `make gain-views` | extracted 24.94, 27.37 and 22.05 dB at tt, slow and fast against 25.14, 27.56 and 22.25 dB on the schematic (0.19 to 0.20 dB of layout cost), 24.80, 27.23 and 21.90 dB with the gm_stage's wire resistance; made at 6ed23db, and a re-run at the current generator gave the same figures but lost the operating point at fast, extracted (doc/failures.md) |
 | trim of 100 mismatched parts at tt (doc/mismatch.md) | `make mismatch` | worst residual 0.41 mV; 0.94 mV sigma before trim |
 | offset against all 32 codes at -40, 27 and 105 C on one part (doc/trim_sweep.md) | `make sweep` | step 0.589, 0.596 and 0.608 mV a code |
 | the model against the transistors at tt (doc/model_check.md) | `make model-check` | high-pass corner 30.06 kHz against 30.23 kHz (0.57%, schematic core); offset against code within 0.88 LSB of make sweep's part |
@@ -91,8 +97,8 @@ extractions hold them.
 signoff/channel.toml lists the offset core's layout alone, so the channel's benches simulate the
 gm_stage and the switching quad on their schematics, now without wire loads. Both RF blocks were
 listed there with their layouts during this work, and the channel's operating point at fast then
-failed: with the Sparse solver in every homotopy, then, once the fixture's IREF had a PMOS
-source's compliance, still in the loops bench (twelve channels) and in the trim's readings at
+failed: with the Sparse solver in every homotopy, then, with the fixture's IREF given a PMOS
+source's compliance for a trial, still in the loops bench (twelve channels) and in the trim's readings at
 3.6 V and 105 C. The channel with the RF core extracted is therefore not signed off; the
 conversion gain that it loses by its layout is recorded by `make gain-views` (doc/gain_views.md)
 and is stated in the results below. doc/failures.md holds each attempt.

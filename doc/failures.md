@@ -187,8 +187,8 @@ lose it. Nodesets were tried and rejected: 39 channel nodes converged when round
 failed when rounded to 0.01 V. A transient operating point with the supplies ramped over 10 us
 and held to 200 us (ngspice's optran) gave BBP within 1 nV of the DC sweep, but only once IREF
 came up with the supply: the fixture's ideal 50 uA source pushed its current into IREF while
-VDD was near 0 V and stopped the ramp on a timestep error. Fix: IREF has the compliance of a
-PMOS source (50u tanh(V(VDD, IREF) / 0.1 V), within 0.01 ppm of 50 uA at every bench's
+VDD was near 0 V and stopped the ramp on a timestep error. IREF was then given the compliance
+of a PMOS source (50u tanh(V(VDD, IREF) / 0.1 V), within 0.01 ppm of 50 uA at every bench's
 operating point). With it, and the gm_stage's wire capacitance alone (below), the fast
 operating point converges in gmin stepping again. The ramped transient stayed in the
 configurations for one run and was taken out: in the trim bench, after it failed on a timestep
@@ -198,7 +198,9 @@ With the compliance IREF the loops bench (twelve channels) still found no operat
 fast, in any homotopy or in the transient fallback, after 17 minutes, and the trim's readings at
 3.6 V and 105 C still failed (below). The channel's configuration therefore lists the offset
 core's layout alone again, and the channel with the RF core extracted is not signed off; make
-gain-views records what its layout costs in gain.
+gain-views records what its layout costs in gain. On the schematic RF core the compliance IREF
+then lost the suppress bench's operating point at fast in a CI run, so the fixture's IREF is the
+ideal source again, as in the last landing.
 
 ## Gain bench: 28 minutes at fast with the gm_stage extracted with wire resistance
 The gain bench ran 300 ns and read two periods from 100 ns. With the gm_stage's rc extraction
@@ -248,3 +250,11 @@ step starting from the last one's solution, and reads the output offset at the s
 point; the sweep must reach the point's supply, or the trim fails. tests/test_reader.py covers
 it on a stand-in session; on ngspice it was not run to its end here, since the runs were
 stopped when the RF core came out of the channel's configuration.
+
+## make gain-views at fast with the RF core extracted
+doc/gain_views.md was made at commit 6ed23db, when signoff/channel.toml listed the RF core with
+its layouts and solved with KLU. Run again with the generator that builds its own extracted
+views (Sparse 1.3), eight of its nine figures came out the same to 0.01 dB, but the gain bench
+at fast with the RF core extracted (wire capacitance alone) found no operating point: gmin and
+source stepping and the transient fallback failed, as in the other channel benches at fast
+(above). The record is left as made at 6ed23db.
