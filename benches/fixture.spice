@@ -15,12 +15,12 @@ vlo lo_sp lo_sn dc {lo_dc} sin({lo_dc} {lo_amp} {flo})
 rlop lo_sp lop 50
 rlon lo_sn lon 50
 
-* trim pins, static CMOS levels
-vtrim0 trim_s0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vtrim1 trim_s1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vtrim2 trim_s2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vtrim3 trim_s3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vtrim4 trim_s4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+* trim pins, static CMOS levels on the supply, so that they follow it in a supply sweep
+etrim0 trim_s0 0 vdd 0 {floor(code/1)-2*floor(code/2)}
+etrim1 trim_s1 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+etrim2 trim_s2 0 vdd 0 {floor(code/4)-2*floor(code/8)}
+etrim3 trim_s3 0 vdd 0 {floor(code/8)-2*floor(code/16)}
+etrim4 trim_s4 0 vdd 0 {floor(code/16)-2*floor(code/32)}
 rtrim0 trim_s0 trim0 1k
 rtrim1 trim_s1 trim1 1k
 rtrim2 trim_s2 trim2 1k

@@ -8,6 +8,8 @@ iinj_p 0 bbp dc 0 ac 0.5
 iinj_n 0 bbn dc 0 ac 0.5 180
 
 .control
+set project = $ROOT
+source $project/benches/solve.ngspice
 ac dec 40 1k 100meg
 let response = db(v(bbp)-v(bbn))
 meas ac low find response at=312.5k

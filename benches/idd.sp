@@ -4,6 +4,8 @@ dufel-servo supply current, LO static
 xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
 
 .control
+set project = $ROOT
+source $project/benches/solve.ngspice
 save vsupply#branch
 tran 5n 3u
 meas tran supply avg i(vsupply) from=2u to=3u

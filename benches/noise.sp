@@ -7,11 +7,13 @@ xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
 iref_open vdd iref_open 50u
 xopen vdd 0 rfp rfn lop lon bbp_open bbn_open iref_open trim0 trim1 trim2 trim3 trim4
 + steer_p steer_n bbp_open bbn_open ota_p ota_n ota_p ota_n cmfb cmfb tail tail gap gap channel_open
-vsteer_p steer_p 0 {vdd-0.8}
-vsteer_n steer_n 0 {vdd-0.8}
+vsteer_p vdd steer_p 0.8
+vsteer_n vdd steer_n 0.8
 cload_open bbp_open bbn_open 2p
 
 .control
+set project = $ROOT
+source $project/benches/solve.ngspice
 alter @vrfp[acmag]=1
 noise v(bbp,bbn) vrfp lin 3 0.99meg 1.01meg
 noise v(bbp_open,bbn_open) vrfp lin 3 0.99meg 1.01meg

@@ -9,8 +9,8 @@ xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
 iref_open vdd iref_open 50u
 xopen vdd 0 rfp rfn lop lon bbp_open bbn_open iref_open trim0 trim1 trim2 trim3 trim4
 + steer_p steer_n bbp_open bbn_open ota_p ota_n ota_p ota_n cmfb cmfb tail tail gap gap channel_open
-vsteer_p steer_p 0 {vdd-0.8}
-vsteer_n steer_n 0 {vdd-0.8}
+vsteer_p vdd steer_p 0.8
+vsteer_n vdd steer_n 0.8
 cload_open bbp_open bbn_open 2p
 
 * load mismatch: an rhigh across one load, switched in by its series resistor
@@ -28,8 +28,12 @@ rwide_n wide_n bbn 1e12
 xwide_n_open vdd wide_n_open 0 rhigh w=1u l=9.1u
 rwide_n_open wide_n_open bbn_open 1e12
 
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+* Each load state is solved from a nodeset of its own (benches/solve.ngspice). The deck's
+* tolerances are set after each solve, since the supply sweep fails at them.
 .control
+set project = $ROOT
+source $project/benches/solve.ngspice
+option reltol=1e-6 vntol=1e-9 abstol=1e-14
 op
 let closed0 = v(bbp)-v(bbn)
 let open0 = v(bbp_open)-v(bbn_open)
@@ -43,6 +47,10 @@ print cm_margin_v
 * 20 mV
 alter rmis=1m
 alter rmis_open=1m
+source $project/benches/solve.ngspice
+alter rmis=1m
+alter rmis_open=1m
+option reltol=1e-6 vntol=1e-9 abstol=1e-14
 op
 let injected = v(bbp_open)-v(bbn_open)-op1.open0
 let left = v(bbp)-v(bbn)-op1.closed0
@@ -56,6 +64,10 @@ alter rmis_open=1e12
 * +50 mV
 alter rwide_p=1m
 alter rwide_p_open=1m
+source $project/benches/solve.ngspice
+alter rwide_p=1m
+alter rwide_p_open=1m
+option reltol=1e-6 vntol=1e-9 abstol=1e-14
 op
 let plus_injected = v(bbp_open)-v(bbn_open)-op1.open0
 let plus_left = v(bbp)-v(bbn)-op1.closed0
@@ -65,6 +77,10 @@ alter rwide_p_open=1e12
 * -50 mV
 alter rwide_n=1m
 alter rwide_n_open=1m
+source $project/benches/solve.ngspice
+alter rwide_n=1m
+alter rwide_n_open=1m
+option reltol=1e-6 vntol=1e-9 abstol=1e-14
 op
 let minus_injected = v(bbp_open)-v(bbn_open)-op1.open0
 let minus_left = v(bbp)-v(bbn)-op1.closed0

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy
 
+from . import nodeset
 from .ngspice import Session, SpiceError
 from .search import BITS, MID_CODE
 
@@ -172,8 +173,9 @@ def decks(folder, header, netlist):
 
 
 def ac_curve(deck, folder, env, name, sweep, expression):
-    """One AC run of a block deck and one real curve from it."""
-    with Session(deck, cwd=folder, log=Path(folder) / f"{name}.log", env=env) as session:
+    """One AC run of a block deck, solved from a nodeset of its supply sweep, and one real curve from it."""
+    solved = nodeset.solve(deck, folder, env)
+    with Session(solved, cwd=folder, log=Path(folder) / f"{name}.log", env=env) as session:
         session.command(f"ac {sweep}")
         session.command(f"let curve = {expression}")
         session.command(f"wrdata {name}.txt curve")

@@ -9,6 +9,7 @@ to the last. The first code's reading is taken again at the end as a check.
 import re
 from dataclasses import dataclass
 
+from . import nodeset
 from .ngspice import SpiceError
 from .search import BITS, TrimError, search
 
@@ -23,16 +24,6 @@ LO_STATIC = 0.3
 # difference means the mismatch draw or the operating point moved.
 REPEAT_TOLERANCE = 20e-6
 
-# Where ngspice's homotopies all fail on one operating point, the same point is
-# solved again with a looser tolerance and then a larger gmin, each set back after.
-RETRIES = (("reltol=1e-5", "reltol=1e-6"), ("gmin=1e-10", "gmin=1e-12"))
-
-# Where those fail too (3.6 V and 105 C with the RF core extracted), the point is reached by
-# continuation: a DC sweep of the supply from the lowest held supply (3.0 V, where every point
-# converged) in 10 mV steps at the point's temperature and code, each step starting from the
-# last one's solution. The reading is the sweep's last point.
-SWEEP_FROM = 3.0
-SWEEP_STEP = 0.01
 LAST = "v(bbp)[length(v(bbp))-1]-v(bbn)[length(v(bbn))-1]"
 
 
@@ -56,7 +47,7 @@ class Report:
 
 
 class Channel:
-    """Bench sources of one channel under trim: vsupply, vlo and vtrim0..4."""
+    """Bench sources of one channel under trim: vsupply, vlo and the trim pins' etrim0..4."""
 
     def __init__(self, session):
         self.session = session
@@ -68,55 +59,22 @@ class Channel:
         self.session.command(f"alter vsupply dc={vdd}")
         self.session.command(f"option temp={temp}")
         self.vdd, self.temp = vdd, temp
-        if self.code is not None:
-            self.set_code(self.code)
 
     def set_code(self, code):
         if not 0 <= code < 1 << BITS:
             raise TrimError(f"code {code} is outside 0 to {(1 << BITS) - 1}")
         for bit in range(BITS):
-            level = self.vdd if code >> bit & 1 else 0
-            self.session.command(f"alter vtrim{bit} dc={level}")
+            self.session.command(f"alter etrim{bit} gain={code >> bit & 1}")
         self.code = code
 
     def operating_point(self):
-        """Solve the point; returns the expression that reads the output offset from it."""
-        try:
-            text = self.session.command("op")
-        except SpiceError:
-            text = self.retry()
-        if text is None:
-            return LAST
+        """Solve the point by a sweep of the supply up to it; returns the expression that reads
+        the output offset at the sweep's last point."""
+        text = nodeset.sweep(self.session, self.vdd)
         temps = {float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
         if temps != {self.temp}:
             raise SpiceError(f"the operating point ran at {sorted(temps)} C, not {self.temp} C")
-        return "v(bbp)-v(bbn)"
-
-    def retry(self):
-        """Solve the same operating point again with other convergence settings."""
-        for change, back in RETRIES:
-            self.session.command(f"option {change}")
-            try:
-                return self.session.command("op")
-            except SpiceError:
-                continue
-            finally:
-                self.session.command(f"option {back}")
-        return self.continuation()
-
-    def continuation(self):
-        """Reach the point by a DC sweep of the supply from SWEEP_FROM; returns None."""
-        where = f"{self.vdd} V, {self.temp} C, code {self.code}"
-        if self.vdd <= SWEEP_FROM:
-            raise SpiceError(f"no operating point at {where}")
-        try:
-            self.session.command(f"dc vsupply {SWEEP_FROM:g} {self.vdd:g} {SWEEP_STEP:g}")
-            points = self.session.print_value("length(v(bbp))")
-        except SpiceError as error:
-            raise SpiceError(f"no operating point at {where}: {error}") from None
-        if points != round((self.vdd - SWEEP_FROM) / SWEEP_STEP) + 1:
-            raise SpiceError(f"no operating point at {where}: the supply sweep stopped after {points:g} points")
-        return None
+        return LAST
 
     def read(self, code):
         """Output offset V(BBP) - V(BBN), averaged over the two static LO states."""

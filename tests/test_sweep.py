@@ -1,10 +1,10 @@
-import re
 from pathlib import Path
 
 import pytest
 
 from dufel import sweep
 from dufel.search import MID_CODE, TrimError
+from fake_spice import FakeSpice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -13,41 +13,15 @@ def line_mv(base_mv, lsb_mv, codes=sweep.CODES):
     return [(base_mv + (code - MID_CODE) * lsb_mv) * 1e-3 for code in codes]
 
 
-class FakeSession:
+class FakeSession(FakeSpice):
     """Offset against code whose step depends on temperature, as ngspice would print it."""
 
     def __init__(self, steps_mv, base_mv=-0.6, lo_mv=3.0, moved_after=None):
-        self.steps_mv = steps_mv
-        self.base_mv, self.lo_mv = base_mv, lo_mv
-        self.moved_after = moved_after
-        self.sources = {}
-        self.temp = 27.0
-        self.ops = 0
-        self.result = None
+        def offset_mv(vdd, temp, code, lo):
+            moved = 0.5 if moved_after and len(self.sweeps) > moved_after else 0.0
+            return base_mv + (code - MID_CODE) * steps_mv[temp] + lo * lo_mv + moved
 
-    def code(self):
-        vdd = self.sources["vsupply"]
-        return sum(1 << bit for bit in range(5) if self.sources[f"vtrim{bit}"] == vdd)
-
-    def command(self, line, check=True):
-        if match := re.fullmatch(r"alter (\w+) dc=(\S+)", line):
-            self.sources[match[1]] = float(match[2])
-        elif match := re.fullmatch(r"option temp=(\S+)", line):
-            self.temp = float(match[1])
-        elif line == "op":
-            self.ops += 1
-            lo = 1 if self.sources["vlo"] > 0 else -1
-            moved = 0.5 if self.moved_after and self.ops > self.moved_after else 0.0
-            offset_mv = self.base_mv + (self.code() - MID_CODE) * self.steps_mv[self.temp] + lo * self.lo_mv + moved
-            self.result = offset_mv * 1e-3
-            return f"Doing analysis at TEMP = {self.temp:f} and TNOM = 27.000000\n"
-        else:
-            raise AssertionError(f"unexpected command {line}")
-        return ""
-
-    def print_value(self, expression):
-        assert expression == "v(bbp)-v(bbn)"
-        return self.result
+        super().__init__(offset_mv)
 
 
 def test_a_straight_line_gives_its_step_and_offset():
