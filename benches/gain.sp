@@ -13,6 +13,8 @@ brf_q rf_q 0 v=(v(rfp)-v(rfn))*cos(2*pi*5.25e9*time)
 * One settled 10 MHz period from 20 ns. At fast on the schematics it read 22.248 dB
 * against 22.249 dB over two periods from 100 ns.
 .control
+set project = $ROOT
+source $project/benches/solve.ngspice
 save bb_i bb_q rf_i rf_q
 tran 2p 120n 0 4p
 meas tran bbi integ v(bb_i) from=20n to=120n

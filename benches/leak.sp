@@ -2,6 +2,10 @@ dufel-servo output offset made by LO leakage into the RF port
 .include cells/channel.spice
 .include benches/fixture.spice
 .param lo_dc=0 lo_amp=0.3
+* KLU gives the same figures as Sparse 1.3 here in about two thirds of the time. It is set in
+* the deck, since the trim and noise benches need Sparse 1.3. KLU cannot place a nodeset on
+* a node that only a B source drives, and this deck has none.
+.options klu
 xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
 
 * the same channel with no leakage, its own RF termination, as the reference
@@ -14,13 +18,18 @@ cload_ref bbp_ref bbn_ref 2p
 * about 6 fF from LOP into RFP
 xleak lop rfp cap_cmim w=2u l=2u
 
+* The offset is averaged over 131 whole LO cycles (25 ns) from 20 ns, once the outputs have
+* settled. The offset loop then removes about 0.02% of it a nanosecond, so a later window
+* reads less: 2.902 mV at tt over 100 to 150 ns against 2.956 mV here.
 .control
+set project = $ROOT
+source $project/benches/solve.ngspice
 save bbp bbn bbp_ref bbn_ref
-tran 2p 150n 0 4p
+tran 2p 45n 0 4p
 let leaky_dm = v(bbp)-v(bbn)
 let clean_dm = v(bbp_ref)-v(bbn_ref)
-meas tran leaky avg leaky_dm from=100n to=150n
-meas tran clean avg clean_dm from=100n to=150n
+meas tran leaky avg leaky_dm from=20n to=45n
+meas tran clean avg clean_dm from=20n to=45n
 let offset_mv = abs(leaky-clean)*1e3
 print offset_mv
 .endc

@@ -2,18 +2,24 @@ dufel-servo npn13G2 junction voltages and common-mode ripple, LO and RF running
 .include cells/channel.spice
 .include benches/fixture.spice
 .param lo_dc=0 lo_amp=0.3 rf_amp=20m
+* KLU gives the same figures as Sparse 1.3 here in about three quarters of the time. It is set in
+* the deck, since the trim and noise benches need Sparse 1.3. KLU cannot place a nodeset on
+* a node that only a B source drives, and this deck has none.
+.options klu
 xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
 
 * The bias npn13G2 (gm_stage XQB, switch_quad XQR, bias_cell Q1 to Q9) are
 * diode-connected, so their Vce is one Vbe and their Vbc is zero.
-* Everything is read over one settled 10 MHz baseband period, 100 to 200 ns,
-* because the outputs take several nanoseconds to settle from the operating point.
+* Everything is read over one settled 10 MHz baseband period from 20 ns, as in the gain
+* bench, because the outputs take several nanoseconds to settle from the operating point.
 .control
+set project = $ROOT
+source $project/benches/solve.ngspice
 save bbp bbn lop lon xdut.xcore.cp xdut.xcore.cn xdut.xcore.xgm.bp xdut.xcore.xgm.bn
 + xdut.xcore.xgm.ep1 xdut.xcore.xgm.ep2 xdut.xcore.xgm.ep3 xdut.xcore.xgm.ep4
 + xdut.xcore.xgm.en1 xdut.xcore.xgm.en2 xdut.xcore.xgm.en3 xdut.xcore.xgm.en4
 + xdut.xcore.xgm.nb1 xdut.xcore.xgm.nb2 xdut.xcore.xquad.x xdut.xcore.xquad.mid
-tran 2p 200n 0 4p
+tran 2p 120n 0 4p
 
 let cp = v(xdut.xcore.cp)
 let cn = v(xdut.xcore.cn)
@@ -49,9 +55,9 @@ let next = v(xdut.xcore.xgm.nb1)-v(xdut.xcore.xgm.nb2)
 let vce = (vce+next+abs(vce-next))/2
 let next = v(xdut.xcore.xquad.x)-v(xdut.xcore.xquad.mid)
 let vce = (vce+next+abs(vce-next))/2
-meas tran vce_max_v max vce from=100n to=200n
-meas tran vce_gm_v max vce_gm from=100n to=200n
-meas tran vce_quad_v max vce_quad from=100n to=200n
+meas tran vce_max_v max vce from=20n to=120n
+meas tran vce_gm_v max vce_gm from=20n to=120n
+meas tran vce_quad_v max vce_quad from=20n to=120n
 
 * base-collector, positive when forward-biased
 let vbc_gm = v(xdut.xcore.xgm.bp)-cp
@@ -65,9 +71,9 @@ let vbc_quad = (vbc_quad+next+abs(vbc_quad-next))/2
 let next = v(lop)-v(bbn)
 let vbc_quad = (vbc_quad+next+abs(vbc_quad-next))/2
 let vbc = (vbc_gm+vbc_quad+abs(vbc_gm-vbc_quad))/2
-meas tran vbc_max_v max vbc from=100n to=200n
-meas tran vbc_gm_v max vbc_gm from=100n to=200n
-meas tran vbc_quad_v max vbc_quad from=100n to=200n
+meas tran vbc_max_v max vbc from=20n to=120n
+meas tran vbc_gm_v max vbc_gm from=20n to=120n
+meas tran vbc_quad_v max vbc_quad from=20n to=120n
 
 * common-mode ripple at 2 f_LO (10.48 GHz), peak to peak of that component,
 * from quadrature integrals over 1048 whole cycles
@@ -82,18 +88,18 @@ let lo_c = cm_lo*cosine
 let lo_s = cm_lo*sine
 let emitter_c = cm_emitter*cosine
 let emitter_s = cm_emitter*sine
-meas tran out_ci integ out_c from=100n to=200n
-meas tran out_si integ out_s from=100n to=200n
-meas tran lo_ci integ lo_c from=100n to=200n
-meas tran lo_si integ lo_s from=100n to=200n
-meas tran emitter_ci integ emitter_c from=100n to=200n
-meas tran emitter_si integ emitter_s from=100n to=200n
+meas tran out_ci integ out_c from=20n to=120n
+meas tran out_si integ out_s from=20n to=120n
+meas tran lo_ci integ lo_c from=20n to=120n
+meas tran lo_si integ lo_s from=20n to=120n
+meas tran emitter_ci integ emitter_c from=20n to=120n
+meas tran emitter_si integ emitter_s from=20n to=120n
 let ripple_out_mv = 4e3*sqrt(out_ci^2+out_si^2)/100e-9
 let ripple_lo_mv = 4e3*sqrt(lo_ci^2+lo_si^2)/100e-9
 let ripple_cpcn_mv = 4e3*sqrt(emitter_ci^2+emitter_si^2)/100e-9
 
 * common-mode excursion over the whole period, baseband included
-meas tran out_swing pp cm_out from=100n to=200n
+meas tran out_swing pp cm_out from=20n to=120n
 let cm_swing_mv = out_swing*1e3
 print ripple_out_mv ripple_lo_mv ripple_cpcn_mv cm_swing_mv
 .endc

@@ -217,20 +217,20 @@ are from `signoff sim` with the three blocks extracted unless a row says otherwi
        printed figure stands in for that part of the path.
      - make layout (the printed paths); gm bench on the gm_stage with wire resistance (rows
        gm_vce_max and gm_gain); make gain-views with and without the wire resistance
-       (doc/gain_views.md). The channel's benches do not simulate the extraction yet (R18).
+       (doc/gain_views.md). The channel's benches simulate the RF core extracted with wire capacitance (R18).
    * - R18
      - high
      - With both RF blocks extracted, the channel's operating point at fast failed in gmin
        stepping, source stepping and the transient fallback (Sparse 1.3, with and without the
        gm_stage's wire resistance), though a DC sweep of VDD from 0 V reached it. Nodesets
        converged or not by the rounding of their values.
-     - Open. With the fixture's IREF given a PMOS source's compliance (50 uA within 0.01 ppm
-       at every operating point), one channel at fast converged in gmin stepping, but
-       the loops bench (twelve channels) still found no operating point at fast and the
-       trim's readings at 3.6 V and 105 C failed (R23). signoff/channel.toml lists the offset
-       core's layout alone until this is solved, and the fixture's IREF is the ideal source
-       again (doc/failures.md).
-     - make gain-views (the gain on the extracted RF core); the gm and quad benches.
+     - Every channel deck sweeps its supply up from 2.5 V in 50 mV steps and is loaded again
+       with a nodeset of every node at the sweep's last point (benches/solve.ngspice); its own
+       analyses then converge from that nodeset. The model bench's AC block runs do the same
+       (dufel/nodeset.py). At tt and slow the figures with and without the route agree to
+       every printed digit, the suppression to 7.2e-6 dB (doc/failures.md).
+     - Every channel bench in signoff/channel.toml, which lists the gm_stage and the switching
+       quad with their layouts beside the offset core.
    * - R19
      - medium
      - The gain bench took 28 minutes at fast with the gm_stage's wire resistance extracted,
@@ -267,7 +267,8 @@ are from `signoff sim` with the three blocks extracted unless a row says otherwi
      - high
      - With the RF core extracted, the trim's reading at 3.6 V and 105 C found no operating
        point at tt and fast, even with a looser tolerance and a larger gmin.
-     - Such a point is reached by a DC sweep of the supply from 3.0 V in 10 mV steps at the
-       point's temperature and code, and read at the sweep's last point; a sweep that stops
-       short fails the trim. Not yet run to its end on ngspice (doc/failures.md).
-     - tests/test_reader.py (a point reached by the sweep, a sweep that stops short).
+     - Every reading of the trim is the last point of a supply sweep from 2.5 V in 50 mV steps
+       at the reading's temperature, code and LO state. A sweep that stops short of its supply,
+       or falls back to a transient operating point, fails the trim.
+     - trim bench (rows residual_offset, residual_offset_typ); tests/test_reader.py (a sweep to
+       each held point, a transient fallback, a sweep that stops short).

@@ -102,8 +102,9 @@ def main():
             "Each bench of the channel was run once, with two mismatch samples for the trim and start-up rows "
             "and none for the others, at the crossings of process, passives, supply and temperature that the "
             "signed-off corners tt, slow and fast leave out. The tables and the verdicts in them are those of "
-            f"`signoff sim` (benches: {', '.join(BENCHES)}), with the offset core extracted and the other blocks "
-            "as schematics. A row whose limit is given at 3.6 V (vce_max) runs there at every crossing.", ""]
+            f"`signoff sim` (benches: {', '.join(BENCHES)}), with the offset core, the gm_stage and the switching "
+            "quad extracted and the other blocks as schematics. A row whose limit is given at 3.6 V (vce_max) runs "
+            "there at every crossing.", ""]
     missing = []
     for name in CROSSINGS:
         lines, absent = section(name)

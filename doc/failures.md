@@ -258,3 +258,72 @@ views (Sparse 1.3), eight of its nine figures came out the same to 0.01 dB, but 
 at fast with the RF core extracted (wire capacitance alone) found no operating point: gmin and
 source stepping and the transient fallback failed, as in the other channel benches at fast
 (above). The record is left as made at 6ed23db.
+
+## Channel with the RF core extracted: the operating point by a supply sweep
+The fix for the two sections above. Every channel deck sources benches/solve.ngspice before its
+first analysis. It sweeps vsupply up from 2.5 V to the deck's supply in 50 mV steps at loose
+tolerance (reltol 1e-4, vntol 1 uV, abstol 1 pA), each step starting from the last one's
+solution, writes every node of the last point with wrnodev, and loads the deck again with those
+values as a nodeset (scripts/solved_deck.py drops the control block). The deck's own analyses
+then converge from the nodeset at its own tolerances, with no homotopy. The trim reads each
+point at the last point of such a sweep in its own session, since reloading would reset its
+alters (dufel/nodeset.py). The route changes no device, source value, supply, temperature or
+corner. A transient operating point is never used, so the unclamped optran ramp that gave the
+trim's 0.0000 mV readings is gone (make gain-views no longer sets optran either).
+
+Runs of signoff sim on a configuration that lists all three drawn blocks (wire capacitance),
+at 6dbed42: idd, flat, noise, loops, suppress, model and settle at tt and fast, and the trim
+with two samples at tt and fast, all solved (the slow runs are listed below). The fast figures
+are 5.711329 mA, 0.0289 dB, 82.40 and 82.17 dB, 0.191 dB, 89.86 deg for the offset loop and
+1.11% for the model, and the trim's two parts read 0.184 and 0.265 mV after trim at fast, with
+the readings at 3.6 V and 105 C and at -40 C solved.
+
+With and without the route, at tt and slow, where gmin stepping still converges on the same
+netlists (the decks of fae4875 for idd, flat, noise and suppress, and the one-channel loops
+deck below with the two solve lines taken out), the figures agree: supply current, flatness
+and all six phase margins to every printed digit, the noise penalty to 1.2e-9 dB, and the
+suppression and range to 7.2e-6 dB. One trim reading at fast, 3.3 V and 27 C, read
+-0.3788085552 mV by op and -0.3788085516 mV at the end of a sweep.
+
+Attempts on the way, at fast on the idd bench unless named:
+- A nodeset from an operating point with gshunt = 1 uS (which converges) failed: that point
+  lies on the other branch of the fold, with the bias cell off (VCMREF 1.68 V against 2.81 V).
+- A sweep from 0 V stopped at 0.01 V at slow (a bias-cell npn13G2 at zero current and -40 C).
+  From 1.0 V, the trim's sweep at tt and 105 C failed its first point. 1.5 V and 2.5 V passed
+  everywhere they were tried; 2.5 V was kept because the suppress bench at slow took 4.4
+  minutes from there against 6.9 minutes from 1.5 V.
+- The suppress bench's sweep at its own tolerances (reltol 1e-6, abstol 1e-14) failed at 2.27 V
+  at fast. The cause is the open reference channel (its integrator open, its input at zero):
+  the same sweep without that channel passed, and the open channel alone failed at the same
+  supply. Tolerances set in the deck's text override a control block's option, so the deck now
+  sets its tolerances in the control block after each solve.
+- The suppress bench's load states (20 mV, +50 mV, -50 mV) did not converge from the nodeset of
+  the balanced state, because the open channel's integrator swings to a rail, so each state
+  is solved from its own sweep.
+- The sweep's files are written by a Python script called with ngspice's shell command, since
+  ngspice takes a '>' in a shell line as its own redirection and splits quoted sed expressions.
+
+## Loops bench: twelve channels coupled through their trim pins
+The loops bench opened each of its six loops in a channel of its own, two channels a loop.
+With the RF core extracted its supply sweep took 5 to 6 minutes at a corner, so the bench now
+opens every loop of one channel with a 0 V source in series and a 0 A source at the sense side,
+and runs twelve AC analyses, each driving one source. At tt the one-channel bench read the
+mixer common-mode loop 0.11 deg lower, the OTA's CMFB 0.005 deg higher and the integrator loop
+0.14 deg higher than the twelve channels. Giving each of the twelve copies its own 1 kohm
+trim-pin resistors, in place of the fixture's five shared ones, made the twelve-channel bench
+read exactly the one-channel figures (72.3141, 70.3155 and 74.8122 deg), so the difference was
+coupling between the copies through their shared trim-pin nets. The bench now takes 12 to 14 s
+a corner against 30 to 37 s for the twelve channels by gmin stepping.
+
+## LO leakage offset: 2.03 mV before the RF core was drawn, 0.69 mV after
+The stretch row lo_leakage_offset read 2.031 mV at tt at 752ee8e and 0.689 mV at fae4875.
+The change was a18532e, where the gm_stage and switching quad schematics lost their wire-load
+capacitors. Putting elements back one group at a time in the fae4875 netlist: the gm_stage's
+base loads CWBP/CWBN (20 fF) alone gave 1.308 mV, 40 fF on CP/CN alone 1.492 mV, the emitter
+loads 0.714 mV and the LO-pin loads 0.658 mV; the fixture's IREF, the leak deck and the rppd
+shapes moved nothing. The leaked LO reaches RFP almost in quadrature with the LO at the quad's
+bases, so the offset is about 21 mV (the response to an in-phase leak of the same size) times
+the sine of a small phase error, and each of those loads adds about 2 degrees of delay in the
+RF path: 1.9 deg off the null at fae4875 against 5.8 deg at 752ee8e. The figure therefore
+follows the wiring delay. With the RF core extracted it read 2.90 mV (wire capacitance) and
+3.74 mV (with the gm_stage's wire resistance) at the commits that simulated it.
