@@ -2,10 +2,6 @@ dufel-servo output offset made by LO leakage into the RF port
 .include cells/channel.spice
 .include benches/fixture.spice
 .param lo_dc=0 lo_amp=0.3
-* KLU gives the same figures as Sparse 1.3 here in about two thirds of the time. It is set in
-* the deck, since the trim and noise benches need Sparse 1.3. KLU cannot place a nodeset on
-* a node that only a B source drives, and this deck has none.
-.options klu
 xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
 
 * the same channel with no leakage, its own RF termination, as the reference

@@ -2,10 +2,6 @@ dufel-servo npn13G2 junction voltages and common-mode ripple, LO and RF running
 .include cells/channel.spice
 .include benches/fixture.spice
 .param lo_dc=0 lo_amp=0.3 rf_amp=20m
-* KLU gives the same figures as Sparse 1.3 here in about three quarters of the time. It is set in
-* the deck, since the trim and noise benches need Sparse 1.3. KLU cannot place a nodeset on
-* a node that only a B source drives, and this deck has none.
-.options klu
 xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
 
 * The bias npn13G2 (gm_stage XQB, switch_quad XQR, bias_cell Q1 to Q9) are

@@ -176,7 +176,7 @@ def ac_curve(deck, folder, env, name, sweep, expression):
     """One AC run of a block deck, solved from a nodeset of its supply sweep, and one real curve from it."""
     solved = nodeset.solve(deck, folder, env)
     with Session(solved, cwd=folder, log=Path(folder) / f"{name}.log", env=env) as session:
-        session.command(f"ac {sweep}")
+        nodeset.analysis(session, f"ac {sweep}")
         session.command(f"let curve = {expression}")
         session.command(f"wrdata {name}.txt curve")
     return columns(Path(folder) / f"{name}.txt", 1)

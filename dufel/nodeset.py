@@ -11,16 +11,25 @@ from .ngspice import Session, SpiceError, trouble
 SWEEP_FROM = 2.5
 SWEEP_STEP = 0.05
 
-# ngspice's own homotopies at a step of the sweep solve the same DC equations, so their
-# warnings do not spoil the sweep; a transient operating point or an abort does.
+# ngspice's own homotopies solve the same DC equations, so their warnings spoil nothing when
+# they converge; a transient operating point or an abort does.
 HOMOTOPY = re.compile(r"gmin stepping failed|source stepping failed", re.I)
+
+
+def analysis(session, line):
+    """Run one analysis; SpiceError on any trouble but the warnings of a homotopy that converged."""
+    text = session.command(line, check=False)
+    if found := [printed for printed in trouble(text) if not HOMOTOPY.search(printed)]:
+        raise SpiceError(f"'{line}' failed: {found[0]}")
+    return text
 
 
 def sweep(session, vdd):
     """Sweep vsupply from SWEEP_FROM to vdd; returns what ngspice printed. SpiceError if it stops short."""
-    text = session.command(f"dc vsupply {SWEEP_FROM:g} {vdd:g} {SWEEP_STEP:g}", check=False)
-    if found := [line for line in trouble(text) if not HOMOTOPY.search(line)]:
-        raise SpiceError(f"supply sweep to {vdd:g} V failed: {found[0]}")
+    # The first Newton attempt from scratch always fails on the channel (NaN from the npn13G2
+    # thermal nodes), so gmin stepping starts at once.
+    session.command("option noopiter")
+    text = analysis(session, f"dc vsupply {SWEEP_FROM:g} {vdd:g} {SWEEP_STEP:g}")
     reached = session.print_value("v(vdd)[length(v(vdd))-1]")
     if abs(reached - vdd) > 1e-6:
         raise SpiceError(f"supply sweep to {vdd:g} V stopped at {reached:g} V")

@@ -1,9 +1,10 @@
 """Production offset trim of one channel, held in one ngspice process.
 
-The deck is the channel in its bench fixture (benches/fixture.spice). Supply,
-temperature, LO state and trim pins are changed with alter and option temp,
-never with reset, so the part keeps its mismatch draw from the first reading
-to the last. The first code's reading is taken again at the end as a check.
+The deck is the channel in its bench fixture (benches/fixture.spice). Temperature, LO state
+and trim pins are changed with alter and option temp, never with reset, so the part keeps its
+mismatch draw from the first reading to the last. Each reading is the last point of a sweep of
+the supply up to the reading's own (dufel/nodeset.py). The first code's reading is taken again
+at the end as a check.
 """
 
 import re
@@ -56,7 +57,6 @@ class Channel:
         self.code = None
 
     def condition(self, vdd, temp):
-        self.session.command(f"alter vsupply dc={vdd}")
         self.session.command(f"option temp={temp}")
         self.vdd, self.temp = vdd, temp
 

@@ -33,6 +33,8 @@ class FakeSpice:
         if match := re.fullmatch(r"alter (\w+) (?:dc|gain)=(\S+)", line):
             self.sources[match[1]] = float(match[2])
             return ""
+        if line == "option noopiter":
+            return ""
         if match := re.fullmatch(r"option temp=(\S+)", line):
             self.temp = float(match[1])
             return ""
