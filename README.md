@@ -94,14 +94,19 @@ doc/BLOCK_layout.png. Each block's configuration checks DRC, LVS and extraction 
 bench on the extraction. The drawn cells' schematics carry no wire loads, since their
 extractions hold them.
 
-signoff/channel.toml lists the offset core's layout alone, so the channel's benches simulate the
-gm_stage and the switching quad on their schematics, now without wire loads. Both RF blocks were
-listed there with their layouts during this work, and the channel's operating point at fast then
-failed: with the Sparse solver in every homotopy, then, with the fixture's IREF given a PMOS
-source's compliance for a trial, still in the loops bench (twelve channels) and in the trim's readings at
-3.6 V and 105 C. The channel with the RF core extracted is therefore not signed off; the
-conversion gain that it loses by its layout is recorded by `make gain-views` (doc/gain_views.md)
-and is stated in the results below. doc/failures.md holds each attempt.
+signoff/channel.toml lists all three drawn blocks with their layouts, so every channel bench
+simulates the offset core, the gm_stage and the switching quad extracted with their wire
+capacitance. The gm_stage's wire resistance is simulated on its own bench, because in every
+channel bench it would more than double the run time, and its cost in gain is recorded by `make
+gain-views`.
+
+With the RF core extracted, ngspice's homotopies lose the channel's operating point at fast (a
+fold in gmin stepping where the gm_stage turns on, then NaN from the npn13G2 thermal nodes). Every
+channel deck therefore sources benches/solve.ngspice before its first analysis. It sweeps the
+supply up from 2.5 V in 50 mV steps, each step starting from the last one's solution, and loads
+the deck again with a nodeset of every node at the sweep's last point, so that the deck's own
+analyses converge from there. At tt and slow, where gmin stepping still converges, the figures
+with and without this step agree to every printed digit (doc/failures.md).
 
 **Offset core** (231.6 x 75.9 um; signoff/core.toml, bench core, the CMFB phase margin on the
 extracted core alone). The integrator OTA, its common-mode feedback and the steering pair. The
@@ -128,9 +133,11 @@ emitter path that the extraction leaves out.
 cross-coupled quad, the two rhigh loads side by side, the LO lines to the bases of equal length
 from the centre line, CP, CN, BBP and BBN short and equal on both sides, the LO feeds and their
 decoupling mirrored about the quad. The quad bench also prints the conversion gain through the
-drawn quad, held at the specification's 20 dB by a row of the project's own (quad_gain), which
-catches a quad that stops commutating. X and MID are labelled so that the bench can probe them
-on a copy with a layout fault.
+drawn quad, held at the specification's 20 dB by a row of the project's own (quad_gain). The
+steer bench holds the LO static in each state and reads how much of a differential change in
+the emitter currents the drawn quad steers to the selected side, held at 90% by the row
+quad_steering, which catches a quad that stops commutating in a short DC run. X and MID are
+labelled so that the benches can probe them on a copy with a layout fault.
 
 ![switch_quad layout](doc/switch_quad_layout.png)
 
@@ -190,10 +197,10 @@ held in each static state, and averages the two. A binary search over the five b
 MSB is followed by a reading of the neighbouring code across the sign change, and the nearer
 of the two codes is kept and read again. The same ngspice process then reads the held code at
 the corner's own supply and temperature and at the four extremes of 3.0/3.6 V and -40/105 C,
-and reads the first code again to prove that the part did not change. A point that ngspice
-cannot solve directly, even with a looser tolerance or a larger gmin (3.6 V and 105 C with the
-RF core extracted), is reached by a DC sweep of the supply from 3.0 V in 10 mV steps at its
-temperature and read at the sweep's last point.
+and reads the first code again to prove that the part did not change. Each reading is the last
+point of a DC sweep of the supply from 2.5 V in 50 mV steps at the reading's temperature, code
+and LO state, the same continuation that the channel benches use; a sweep that stops short of
+its supply or falls back to a transient operating point fails the trim.
 
 ## Tools
 

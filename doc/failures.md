@@ -216,7 +216,10 @@ fault, because signoff names an extracted net after a layout label when LVS does
 the bench's probes of X and MID inside the quad were gone. Fix: X and MID are labelled in the
 layout, and the quad bench prints the conversion gain through the drawn quad, held by a row of
 the project's own at the specification's 20 dB: 22.21 dB drawn correctly at fast, 15.81 dB
-with the slip.
+with the slip. The fault is now aimed at a static-LO DC bench (steer, row quad_steering, at
+least 90%): with the LO held in each state the drawn quad steers 99.7 to 99.8% of a
+differential change in its emitter currents to the selected side, and 2.8 to 4.5% with the
+slip, in 5 to 9 s a run against 165 s for the quad bench's transient at fast.
 
 ## Load-length fault after the quad was drawn
 The planted load-length fault changed only the schematic. With the quad listed with its layout
@@ -272,8 +275,8 @@ corner. A transient operating point is never used, so the unclamped optran ramp 
 trim's 0.0000 mV readings is gone (make gain-views no longer sets optran either).
 
 Runs of signoff sim on a configuration that lists all three drawn blocks (wire capacitance),
-at 6dbed42: idd, flat, noise, loops, suppress, model and settle at tt and fast, and the trim
-with two samples at tt and fast, all solved (the slow runs are listed below). The fast figures
+at 6dbed42: idd, flat, noise, loops, suppress, model and settle at tt, slow and fast, and the
+trim with two samples at each, all solved. The fast figures
 are 5.711329 mA, 0.0289 dB, 82.40 and 82.17 dB, 0.191 dB, 89.86 deg for the offset loop and
 1.11% for the model, and the trim's two parts read 0.184 and 0.265 mV after trim at fast, with
 the readings at 3.6 V and 105 C and at -40 C solved.
