@@ -33,7 +33,7 @@ rwide_n_open wide_n_open bbn_open 1e12
 .control
 set project = $ROOT
 source $project/benches/solve.ngspice
-option reltol=1e-6 vntol=1e-9 abstol=1e-14
+option reltol=1e-6 vntol=1e-9 abstol=1e-12
 op
 let closed0 = v(bbp)-v(bbn)
 let open0 = v(bbp_open)-v(bbn_open)
@@ -50,7 +50,7 @@ alter rmis_open=1m
 source $project/benches/solve.ngspice
 alter rmis=1m
 alter rmis_open=1m
-option reltol=1e-6 vntol=1e-9 abstol=1e-14
+option reltol=1e-6 vntol=1e-9 abstol=1e-12
 op
 let injected = v(bbp_open)-v(bbn_open)-op1.open0
 let left = v(bbp)-v(bbn)-op1.closed0
@@ -67,7 +67,7 @@ alter rwide_p_open=1m
 source $project/benches/solve.ngspice
 alter rwide_p=1m
 alter rwide_p_open=1m
-option reltol=1e-6 vntol=1e-9 abstol=1e-14
+option reltol=1e-6 vntol=1e-9 abstol=1e-12
 op
 let plus_injected = v(bbp_open)-v(bbn_open)-op1.open0
 let plus_left = v(bbp)-v(bbn)-op1.closed0
@@ -80,7 +80,7 @@ alter rwide_n_open=1m
 source $project/benches/solve.ngspice
 alter rwide_n=1m
 alter rwide_n_open=1m
-option reltol=1e-6 vntol=1e-9 abstol=1e-14
+option reltol=1e-6 vntol=1e-9 abstol=1e-12
 op
 let minus_injected = v(bbp_open)-v(bbn_open)-op1.open0
 let minus_left = v(bbp)-v(bbn)-op1.closed0

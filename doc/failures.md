@@ -330,3 +330,13 @@ the sine of a small phase error, and each of those loads adds about 2 degrees of
 RF path: 1.9 deg off the null at fae4875 against 5.8 deg at 752ee8e. The figure therefore
 follows the wiring delay. With the RF core extracted it read 2.90 mV (wire capacitance) and
 3.74 mV (with the gm_stage's wire resistance) at the commits that simulated it.
+
+## Suppress bench at ss, bcs, 3.0 V, -40 C: no operating point at abstol 1e-14
+In make crossings the suppress bench's supply sweep reached 3.0 V, but the reloaded deck's first
+operating point at its own tolerances (reltol 1e-6, vntol 1 nV, abstol 1e-14 A) did not converge
+from the nodeset, and gmin and source stepping and the transient fallback ran past 30 minutes.
+With itl1 = 400 it failed the same way. With abstol 1e-12 A, the trim deck's value, it converged
+directly and read 89.139 and 88.969 dB, the figures of that crossing before the RF core was
+drawn. At tt, slow and fast abstol 1e-12 A gave the suppression and range of abstol 1e-14 A to
+1e-5 dB (89.08665 and 88.9164, 93.16213 and 93.00195, 82.39921 and 82.17323 dB), so the
+bench now uses it.
