@@ -272,3 +272,22 @@ are from `signoff sim` with the three blocks extracted unless a row says otherwi
        or falls back to a transient operating point, fails the trim.
      - trim bench (rows residual_offset, residual_offset_typ); tests/test_reader.py (a sweep to
        each held point, a transient fallback, a sweep that stops short).
+   * - R24
+     - medium
+     - The loops bench opened each loop in a channel of its own, twelve channels on the
+       fixture's five shared trim-pin nets, and the copies coupled through them: the mixer
+       common-mode loop read 0.11 deg and the integrator loop 0.14 deg off a lone channel at tt.
+       With the RF core extracted its supply sweep also took 5 to 6 minutes a corner.
+     - One channel with every loop opened by a 0 V source and a 0 A source, and twelve AC runs
+       that each drive one of them. Twelve copies with their own trim-pin resistors read
+       exactly the one-channel figures (doc/failures.md).
+     - loops bench (rows pm_offset_loop, pm_cm_mixer, pm_cm_ota, pm_integrator, pm_bias_tail,
+       pm_bias_bandgap); planted fault cm_loop_compensation_digit.
+   * - R25
+     - medium
+     - The quad's planted base-on-the-wrong-LO fault was caught only by the quad bench's RF
+       transient, which a fault reruns at every corner (about 165 s a run at fast).
+     - A static-LO DC bench (steer) reads how much of a differential emitter current the drawn
+       quad steers to the side each LO state selects, held at 90% by the row quad_steering:
+       99.7 to 99.8% drawn correctly, 2.8 to 4.5% with the fault, in 5 to 9 s a run.
+     - Planted fault switch_quad_base_on_wrong_lo (row quad_steering).
