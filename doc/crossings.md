@@ -245,7 +245,7 @@ ss transistors, bcs passives, 3.0 V, -40 C.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Suppression of an injected 20 mV load-mismatch offset | at least 40 |  | dB |  |  |  | not measured |
+| Suppression of an injected 20 mV load-mismatch offset | at least 40 | 89.139 | dB | ss_bcs_3v0_cold | 89.139 | 89.139 | met on the schematic |
 | Conversion gain, 5.25 GHz RF to 10 MHz baseband, into 2 pF differential | at least 20 | 25.97 | dB | ss_bcs_3v0_cold | 25.97 | 25.97 | met on the schematic |
 | Baseband response at 312.5 kHz against 10 MHz, magnitude of the difference, loop closed (extracted core) | at most 1 | 0.10796 | dB | ss_bcs_3v0_cold | 0.10796 | 0.10796 | met on the schematic |
 | Largest collector-emitter voltage of any npn13G2 at 3.6 V | at most 1.5 | 1.265 | V | ss_bcs_3v0_cold vdd=3.6 | 1.265 | 1.265 | met on the schematic |
@@ -255,7 +255,7 @@ ss transistors, bcs passives, 3.0 V, -40 C.
 | Phase margin of the OTA's own loop around its integrating capacitors | at least 45 | 72.103 | deg | ss_bcs_3v0_cold | 72.103 | 72.103 | met on the schematic |
 | Phase margin of the bias cell's tail-current error amplifier | at least 45 | 86.32 | deg | ss_bcs_3v0_cold | 86.32 | 86.32 | met on the schematic |
 | Phase margin of the bias cell's bandgap amplifier | at least 45 | 64.829 | deg | ss_bcs_3v0_cold | 64.829 | 64.829 | met on the schematic |
-| Suppression of an injected +50 mV and of an injected -50 mV load-mismatch offset, the smaller of the two | at least 40 |  | dB |  |  |  | not measured |
+| Suppression of an injected +50 mV and of an injected -50 mV load-mismatch offset, the smaller of the two | at least 40 | 88.969 | dB | ss_bcs_3v0_cold | 88.969 | 88.969 | met on the schematic |
 | Supply current at typical, 3.3 V | at most 6 | 4.2324 | mA | ss_bcs_3v0_cold | 4.2324 | 4.2324 | met on the schematic |
 | Output offset within 1 mV after power-up, on the model | at most 50 | 30.375 | us | ss_bcs_3v0_cold | 30.375 | 30.375 | met on the schematic (stretch) |
 | Largest base-collector forward voltage of any npn13G2 over a settled baseband period, at each corner's own supply (the vce_max row runs at 3.6 V, where Vbc is about 0.3 V lower than at 3.0 V) | no limit | 0.49069 | V | ss_bcs_3v0_cold | 0.49069 | 0.49069 | measured on the schematic (stretch) |
@@ -263,14 +263,14 @@ ss transistors, bcs passives, 3.0 V, -40 C.
 Printed figures:
 
 ```
-suppress ss_bcs_3v0_cold: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ss_bcs_3v0_cold/samples0/spec/suppress/ss_bcs_3v0_cold/run.log
+suppress ss_bcs_3v0_cold: cm_margin_v=0.57276, injected_mv=18.397, left_mv=0.00064235, suppression_db=89.139, plus_injected_mv=51.082, minus_injected_mv=-51.082, plus_db=88.969, minus_db=88.969, range_db=88.969
 gain ss_bcs_3v0_cold: bbi=1.9152e-10, bbq=-2.7221e-09, rfi=1.3543e-10, rfq=-2.214e-11, gain_db=25.97
 flat ss_bcs_3v0_cold: low=57.872, high=57.764, flatness_db=0.10796
 vce ss_bcs_3v0_cold vdd=3.6: vce_max_v=1.265, vce_gm_v=1.2574, vce_quad_v=1.265, vbc_max_v=0.19846, vbc_gm_v=-0.2459, vbc_quad_v=0.19846, out_ci=7.2125e-10, out_si=3.6145e-10, lo_ci=-9.6665e-11, lo_si=-1.3268e-10, emitter_ci=-2.0755e-09, emitter_si=-2.0963e-09, out_swing=0.14295, ripple_out_mv=32.27, ripple_lo_mv=6.5664, ripple_cpcn_mv=118, cm_swing_mv=142.95
 loops ss_bcs_3v0_cold: unity_off=37857, lag_off=-90.171, unity_cm=7.4794e+07, lag_cm=-106.47, unity_fb=3.2127e+06, lag_fb=-111.81, unity_int=1.8077e+07, lag_int=-107.9, unity_tail=7.9597e+06, lag_tail=-93.68, unity_gap=1.1104e+06, lag_gap=-115.17, ota_gain_db=97.286, dc_gain_offset_db=89.219, pm_offset_deg=89.829, pm_cm_deg=73.535, pm_cmfb_deg=68.185, pm_integrator_deg=72.103, dc_gain_tail_db=41.074, dc_gain_bandgap_db=59.898, pm_tail_deg=86.32, pm_bandgap_deg=64.829
 idd ss_bcs_3v0_cold: supply=-0.0042324, idd_ma=4.2324
 settle ss_bcs_3v0_cold: r_load_ohm=786.77, c_load_pf=4.2661, gm_steer_us=502.49, i_limit_ua=2159.5, r_in_kohm=245.65, c_int_pf=6.7704, a0_db=97.327, f_unity_mhz=12.589, ota_limit_v=2.9491, vos_mv=-0.00010021, lsb_mv=0.55821, msb_mv=8.9324, settle_us=30.375, final_offset_mv=0.0016218
-vce ss_bcs_3v0_cold: vce_max_v=0.97185, vce_gm_v=0.95988, vce_quad_v=0.97185, vbc_max_v=0.49069, vbc_gm_v=0.052217, vbc_quad_v=0.49069, out_ci=7.2776e-10, out_si=3.6603e-10, lo_ci=-9.3661e-11, lo_si=-1.3182e-10, emitter_ci=-2.0689e-09, emitter_si=-2.1018e-09, out_swing=0.14289, ripple_out_mv=32.585, ripple_lo_mv=6.4683, ripple_cpcn_mv=117.97, cm_swing_mv=142.89
+vce ss_bcs_3v0_cold: vce_max_v=0.97185, vce_gm_v=0.95988, vce_quad_v=0.97185, vbc_max_v=0.49069, vbc_gm_v=0.052217, vbc_quad_v=0.49069, out_ci=7.2781e-10, out_si=3.6612e-10, lo_ci=-9.3601e-11, lo_si=-1.3173e-10, emitter_ci=-2.0688e-09, emitter_si=-2.1017e-09, out_swing=0.14289, ripple_out_mv=32.589, ripple_lo_mv=6.4638, ripple_cpcn_mv=117.96, cm_swing_mv=142.89
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -366,7 +366,7 @@ ff transistors, wcs passives, 3.0 V, 105 C.
 | Suppression of an injected 20 mV load-mismatch offset | at least 40 | 86.373 | dB | ff_wcs_3v0_hot | 86.373 | 86.373 | met on the schematic |
 | Conversion gain, 5.25 GHz RF to 10 MHz baseband, into 2 pF differential | at least 20 | 23.514 | dB | ff_wcs_3v0_hot | 23.514 | 23.514 | met on the schematic |
 | Baseband response at 312.5 kHz against 10 MHz, magnitude of the difference, loop closed (extracted core) | at most 1 | 0.20018 | dB | ff_wcs_3v0_hot | 0.20018 | 0.20018 | met on the schematic |
-| Largest collector-emitter voltage of any npn13G2 at 3.6 V | at most 1.5 |  | V |  |  |  | not measured |
+| Largest collector-emitter voltage of any npn13G2 at 3.6 V | at most 1.5 | 1.3853 | V | ff_wcs_3v0_hot vdd=3.6 | 1.3853 | 1.3853 | met on the schematic |
 | Phase margin of the differential-mode offset loop (extracted core) | at least 55 | 89.854 | deg | ff_wcs_3v0_hot | 89.854 | 89.854 | met on the schematic |
 | Phase margin of the mixer's common-mode loop (extracted core) | at least 45 | 73.548 | deg | ff_wcs_3v0_hot | 73.548 | 73.548 | met on the schematic |
 | Phase margin of the OTA's common-mode feedback (extracted core) | at least 45 | 70.929 | deg | ff_wcs_3v0_hot | 70.929 | 70.929 | met on the schematic |
@@ -376,7 +376,7 @@ ff transistors, wcs passives, 3.0 V, 105 C.
 | Suppression of an injected +50 mV and of an injected -50 mV load-mismatch offset, the smaller of the two | at least 40 | 86.202 | dB | ff_wcs_3v0_hot | 86.202 | 86.202 | met on the schematic |
 | Supply current at typical, 3.3 V | at most 6 | 4.4693 | mA | ff_wcs_3v0_hot | 4.4693 | 4.4693 | met on the schematic |
 | Output offset within 1 mV after power-up, on the model | at most 50 | 46.19 | us | ff_wcs_3v0_hot | 46.19 | 46.19 | met on the schematic (stretch) |
-| Largest base-collector forward voltage of any npn13G2 over a settled baseband period, at each corner's own supply (the vce_max row runs at 3.6 V, where Vbc is about 0.3 V lower than at 3.0 V) | no limit |  | V |  |  |  | not measured (stretch) |
+| Largest base-collector forward voltage of any npn13G2 over a settled baseband period, at each corner's own supply (the vce_max row runs at 3.6 V, where Vbc is about 0.3 V lower than at 3.0 V) | no limit | 0.15731 | V | ff_wcs_3v0_hot | 0.15731 | 0.15731 | measured on the schematic (stretch) |
 
 Printed figures:
 
@@ -384,10 +384,11 @@ Printed figures:
 suppress ff_wcs_3v0_hot: cm_margin_v=0.45191, injected_mv=17.96, left_mv=0.00086232, suppression_db=86.373, plus_injected_mv=50.101, minus_injected_mv=-50.101, plus_db=86.202, minus_db=86.202, range_db=86.202
 gain ff_wcs_3v0_hot: bbi=-8.788e-11, bbq=-2.0333e-09, rfi=1.3339e-10, rfq=-2.5517e-11, gain_db=23.514
 flat ff_wcs_3v0_hot: low=59.146, high=58.946, flatness_db=0.20018
-vce ff_wcs_3v0_hot vdd=3.6: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/ff_wcs_3v0_hot/samples0/spec/vce/ff_wcs_3v0_hot_vdd_3.6/run.log
+vce ff_wcs_3v0_hot vdd=3.6: vce_max_v=1.3853, vce_gm_v=1.0204, vce_quad_v=1.3853, vbc_max_v=-0.13737, vbc_gm_v=-0.14165, vbc_quad_v=-0.13737, out_ci=5.6729e-10, out_si=5.5801e-10, lo_ci=-4.7353e-11, lo_si=-1.3997e-10, emitter_ci=-1.2981e-09, emitter_si=-2.1549e-09, out_swing=0.085269, ripple_out_mv=31.829, ripple_lo_mv=5.9106, ripple_cpcn_mv=100.63, cm_swing_mv=85.269
 loops ff_wcs_3v0_hot: unity_off=23752, lag_off=-90.146, unity_cm=6.0847e+07, lag_cm=-106.45, unity_fb=2.1768e+06, lag_fb=-109.07, unity_int=1.2751e+07, lag_int=-103.65, unity_tail=5.3275e+06, lag_tail=-92.915, unity_gap=6.4498e+05, lag_gap=-110.48, ota_gain_db=95.308, dc_gain_offset_db=86.46, pm_offset_deg=89.854, pm_cm_deg=73.548, pm_cmfb_deg=70.929, pm_integrator_deg=76.352, dc_gain_tail_db=38.607, dc_gain_bandgap_db=54.556, pm_tail_deg=87.085, pm_bandgap_deg=69.517
 idd ff_wcs_3v0_hot: supply=-0.0044693, idd_ma=4.4693
 settle ff_wcs_3v0_hot: r_load_ohm=907.71, c_load_pf=4.2655, gm_steer_us=398.55, i_limit_ua=1408.8, r_in_kohm=293.16, c_int_pf=8.2744, a0_db=95.279, f_unity_mhz=8.9125, ota_limit_v=2.2725, vos_mv=-0.0001659, lsb_mv=0.69985, msb_mv=11.199, settle_us=46.19, final_offset_mv=0.0022183
+vce ff_wcs_3v0_hot: vce_max_v=1.0931, vce_gm_v=0.7216, vce_quad_v=1.0931, vbc_max_v=0.15731, vbc_gm_v=0.15731, vbc_quad_v=0.15424, out_ci=5.7622e-10, out_si=5.7727e-10, lo_ci=-4.2226e-11, lo_si=-1.3811e-10, emitter_ci=-1.2767e-09, emitter_si=-2.164e-09, out_swing=0.085547, ripple_out_mv=32.626, ripple_lo_mv=5.7767, ripple_cpcn_mv=100.5, cm_swing_mv=85.547
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -424,7 +425,7 @@ ff transistors, wcs passives, 3.6 V, 105 C.
 | Suppression of an injected 20 mV load-mismatch offset | at least 40 | 86.476 | dB | ff_wcs_3v6_hot | 86.476 | 86.476 | met on the schematic |
 | Conversion gain, 5.25 GHz RF to 10 MHz baseband, into 2 pF differential | at least 20 | 23.569 | dB | ff_wcs_3v6_hot | 23.569 | 23.569 | met on the schematic |
 | Baseband response at 312.5 kHz against 10 MHz, magnitude of the difference, loop closed (extracted core) | at most 1 | 0.1999 | dB | ff_wcs_3v6_hot | 0.1999 | 0.1999 | met on the schematic |
-| Largest collector-emitter voltage of any npn13G2 at 3.6 V | at most 1.5 |  | V |  |  |  | not measured |
+| Largest collector-emitter voltage of any npn13G2 at 3.6 V | at most 1.5 | 1.3853 | V | ff_wcs_3v6_hot vdd=3.6 | 1.3853 | 1.3853 | met on the schematic |
 | Phase margin of the differential-mode offset loop (extracted core) | at least 55 | 89.854 | deg | ff_wcs_3v6_hot | 89.854 | 89.854 | met on the schematic |
 | Phase margin of the mixer's common-mode loop (extracted core) | at least 45 | 73.457 | deg | ff_wcs_3v6_hot | 73.457 | 73.457 | met on the schematic |
 | Phase margin of the OTA's common-mode feedback (extracted core) | at least 45 | 71.145 | deg | ff_wcs_3v6_hot | 71.145 | 71.145 | met on the schematic |
@@ -433,8 +434,8 @@ ff transistors, wcs passives, 3.6 V, 105 C.
 | Phase margin of the bias cell's bandgap amplifier | at least 45 | 69.591 | deg | ff_wcs_3v6_hot | 69.591 | 69.591 | met on the schematic |
 | Suppression of an injected +50 mV and of an injected -50 mV load-mismatch offset, the smaller of the two | at least 40 | 86.296 | dB | ff_wcs_3v6_hot | 86.296 | 86.296 | met on the schematic |
 | Supply current at typical, 3.3 V | at most 6 | 4.4938 | mA | ff_wcs_3v6_hot | 4.4938 | 4.4938 | met on the schematic |
-| Output offset within 1 mV after power-up, on the model | at most 50 |  | us |  |  |  | not measured (stretch) |
-| Largest base-collector forward voltage of any npn13G2 over a settled baseband period, at each corner's own supply (the vce_max row runs at 3.6 V, where Vbc is about 0.3 V lower than at 3.0 V) | no limit |  | V |  |  |  | not measured (stretch) |
+| Output offset within 1 mV after power-up, on the model | at most 50 | 45.39 | us | ff_wcs_3v6_hot | 45.39 | 45.39 | met on the schematic (stretch) |
+| Largest base-collector forward voltage of any npn13G2 over a settled baseband period, at each corner's own supply (the vce_max row runs at 3.6 V, where Vbc is about 0.3 V lower than at 3.0 V) | no limit | -0.13737 | V | ff_wcs_3v6_hot | -0.13737 | -0.13737 | measured on the schematic (stretch) |
 
 Printed figures:
 
@@ -442,9 +443,11 @@ Printed figures:
 suppress ff_wcs_3v6_hot: cm_margin_v=0.45045, injected_mv=17.943, left_mv=0.00085133, suppression_db=86.476, plus_injected_mv=50.053, minus_injected_mv=-50.053, plus_db=86.296, minus_db=86.296, range_db=86.296
 gain ff_wcs_3v6_hot: bbi=-7.5844e-11, bbq=-2.0489e-09, rfi=1.3362e-10, rfq=-2.5034e-11, gain_db=23.569
 flat ff_wcs_3v6_hot: low=59.143, high=58.944, flatness_db=0.1999
-vce ff_wcs_3v6_hot vdd=3.6: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/ff_wcs_3v6_hot/samples0/spec/vce/ff_wcs_3v6_hot_vdd_3.6/run.log
+vce ff_wcs_3v6_hot vdd=3.6: vce_max_v=1.3853, vce_gm_v=1.0204, vce_quad_v=1.3853, vbc_max_v=-0.13737, vbc_gm_v=-0.14165, vbc_quad_v=-0.13737, out_ci=5.6729e-10, out_si=5.5801e-10, lo_ci=-4.7353e-11, lo_si=-1.3997e-10, emitter_ci=-1.2981e-09, emitter_si=-2.1549e-09, out_swing=0.085269, ripple_out_mv=31.829, ripple_lo_mv=5.9106, ripple_cpcn_mv=100.63, cm_swing_mv=85.269
 loops ff_wcs_3v6_hot: unity_off=23929, lag_off=-90.146, unity_cm=6.1772e+07, lag_cm=-106.54, unity_fb=2.1938e+06, lag_fb=-108.85, unity_int=1.2898e+07, lag_int=-103.3, unity_tail=5.3305e+06, lag_tail=-93.078, unity_gap=6.4405e+05, lag_gap=-110.41, ota_gain_db=95.348, dc_gain_offset_db=86.565, pm_offset_deg=89.854, pm_cm_deg=73.457, pm_cmfb_deg=71.145, pm_integrator_deg=76.703, dc_gain_tail_db=40.613, dc_gain_bandgap_db=55.768, pm_tail_deg=86.922, pm_bandgap_deg=69.591
 idd ff_wcs_3v6_hot: supply=-0.0044938, idd_ma=4.4938
+settle ff_wcs_3v6_hot: r_load_ohm=907.5, c_load_pf=4.2648, gm_steer_us=401.63, i_limit_ua=1210.3, r_in_kohm=293.15, c_int_pf=8.2744, a0_db=95.317, f_unity_mhz=8.9125, ota_limit_v=2.0905, vos_mv=-0.00050887, lsb_mv=0.70684, msb_mv=11.31, settle_us=45.39, final_offset_mv=0.0018481
+vce ff_wcs_3v6_hot: vce_max_v=1.3853, vce_gm_v=1.0204, vce_quad_v=1.3853, vbc_max_v=-0.13737, vbc_gm_v=-0.14165, vbc_quad_v=-0.13737, out_ci=5.6729e-10, out_si=5.5801e-10, lo_ci=-4.7353e-11, lo_si=-1.3997e-10, emitter_ci=-1.2981e-09, emitter_si=-2.1549e-09, out_swing=0.085269, ripple_out_mv=31.829, ripple_lo_mv=5.9106, ripple_cpcn_mv=100.63, cm_swing_mv=85.269
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
