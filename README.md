@@ -24,46 +24,54 @@ trim code at 27 C and 3.3 V, and the code is then held over 3.0 to 3.6 V and -40
 
 ## Results
 
-The channel figures in the table below are from the last landing's `make test` run (commit
-752ee8e, 2026-12-22), when the gm_stage and the switching quad were schematics with estimated
-wire loads; they have not been re-read since the RF core was drawn. The channel now simulates
-those two blocks' schematics without wire loads and the offset core's extraction, and loses
-0.19 to 0.20 dB of conversion gain to the RF core's layout (21.90 dB at fast with the gm_stage's
-wire resistance, make gain-views). The last clean-clone CI run of this work (commit 6184fca,
-2026-12-23, started 08:49 UTC) ended SIGNOFF PASS on core.toml, gm_stage.toml (gm_vce_max
-1.21 V, gm_gain met) and switch_quad.toml (quad_vce_max 1.33 V, quad_gain 22.2 dB at fast, its
-planted layout fault caught), and was still running channel.toml, 23 minutes in, when the work
-stopped; an earlier CI run at a2af048 failed the channel's suppress bench at fast (no operating
-point), which 6184fca addresses. Its channel verdict and CI time are therefore not stated here.
-The corners are tt (3.3 V, 27 C), slow (ss, wcs passives, 3.0 V, -40 C) and fast (ff, bcs
-passives, 3.6 V, 105 C). The model and settle rows are figures of the Verilog-A model. Mismatch
-rows use 10 fixed-seed samples a corner.
+The channel figures below are from the clean-clone CI run of commit db90b92 (2026-12-23, `bash
+.ci/run` with an empty HOME on 8 cores), in which every configuration ended SIGNOFF PASS.
+Every channel bench simulates the offset core, the gm_stage and the switching quad extracted
+from their layouts with wire capacitance, and the bias cell, common-mode loop and trim DAC on
+their schematics (signoff tags such figures schematic). The corners are tt (3.3 V, 27 C), slow
+(ss, wcs passives, 3.0 V, -40 C) and fast (ff, bcs passives, 3.6 V, 105 C). Mismatch rows use 10
+fixed-seed samples a corner. The model and settle rows are figures of the Verilog-A model.
 
 | Row | Limit | Figure | Bench, view |
 |---|---|---|---|
-| residual offset after trim, code held over supply and temperature | at most 2 mV | 0.31 mV (tt, sample 6; 30 parts) | trim, extracted core |
-| same, typical process alone | at most 2 mV | 0.31 mV (10 parts) | trim, extracted core |
-| offset before trim, printed | none | up to 1.75 mV | trim, extracted core |
-| suppression of a 20 mV load-mismatch offset | at least 40 dB | 82.4 dB (fast) | suppress, extracted core |
-| suppression of +50 and -50 mV, the smaller | at least 40 dB | 82.2 dB (fast) | suppress, extracted core |
-| conversion gain, 5.25 GHz to 10 MHz, 2 pF | at least 20 dB | 22.1 dB (fast) | gain, extracted core |
-| baseband flatness, 312.5 kHz against 10 MHz | at most 1 dB | 0.43 dB (slow) | flat, extracted core |
-| largest npn13G2 collector-emitter at 3.6 V | at most 1.5 V | 1.33 V (fast) | vce, schematic blocks |
-| largest npn13G2 base-collector forward voltage, own supply (printed) | none | 0.55 V (slow, 3.0 V) | vce, schematic blocks |
-| phase margin, offset loop | at least 55 deg | 89.8 deg (slow) | loops, extracted core |
-| phase margin, mixer common-mode loop | at least 45 deg | 63.7 deg (slow) | loops, extracted core |
-| phase margin, OTA common-mode feedback | at least 45 deg | 60.2 deg (fast) | loops, extracted core |
+| residual offset after trim, code held over supply and temperature | at most 2 mV | 0.332 mV (fast, sample 8; 30 parts) | trim, extracted blocks |
+| same, typical process alone | at most 2 mV | 0.328 mV (10 parts) | trim, extracted blocks |
+| offset before trim, printed | none | up to 0.91 mV | trim, extracted blocks |
+| suppression of a 20 mV load-mismatch offset | at least 40 dB | 82.4 dB (fast) | suppress, extracted blocks |
+| suppression of +50 and -50 mV, the smaller | at least 40 dB | 82.2 dB (fast) | suppress, extracted blocks |
+| conversion gain, 5.25 GHz to 10 MHz, 2 pF, extracted RF core | at least 20 dB | 24.94, 27.37 and 22.05 dB (tt, slow, fast) | gain, extracted blocks |
+| same, RF core on its schematic (record) | none | 25.14, 27.56 and 22.25 dB (tt, slow, fast) | make gain-views at e26c06f |
+| baseband flatness, 312.5 kHz against 10 MHz | at most 1 dB | 0.43 dB (slow) | flat, extracted blocks |
+| largest npn13G2 collector-emitter at 3.6 V | at most 1.5 V | 1.33 V (fast) | vce, extracted blocks |
+| largest npn13G2 base-collector forward voltage, own supply (printed) | none | 0.55 V (slow, 3.0 V) | vce, extracted blocks |
+| phase margin, offset loop | at least 55 deg | 89.8 deg (slow) | loops, extracted blocks |
+| phase margin, mixer common-mode loop | at least 45 deg | 64.7 deg (slow) | loops, extracted blocks |
+| phase margin, OTA common-mode feedback | at least 45 deg | 60.2 deg (fast) | loops, extracted blocks |
 | phase margin, OTA common-mode feedback, core alone | at least 45 deg | 59.9 deg (fast) | core, extracted (signoff/core.toml) |
-| phase margin, integrator loop | at least 45 deg | 61.9 deg (fast) | loops, extracted core |
-| phase margin, bias tail amplifier | at least 45 deg | 86.5 deg (slow) | loops, schematic |
-| phase margin, bias bandgap amplifier | at least 45 deg | 64.1 deg (slow) | loops, schematic |
-| start-up on 1 and 100 us ramps, 10 parts a corner | at most 10 us | 1.56 us (slow, sample 6); outputs within 19.7 mV of VDD - 0.8 V | startup, schematic |
-| start-up with IREF 10 us after VDD (stretch) | none | up to 1.98 us at tt and slow; 5 of 10 fast runs stop with a timestep error, the others not printed | startup, schematic |
-| supply current at typical, 3.3 V | at most 6 mA | 4.22 mA | idd, extracted core |
-| model high-pass corner against transistors, tt | within 15% | 0.57% (model 30.02 kHz, transistors 30.19 kHz) | model, the model against the channel with extracted core |
-| LO leakage offset (stretch, printed) | none | 2.03 mV at tt | leak, extracted core |
-| loop noise penalty at 1 MHz (stretch) | at most 0.5 dB | 0.25 dB (slow), a .noise estimate | noise, extracted core |
+| phase margin, integrator loop | at least 45 deg | 62.1 deg (fast) | loops, extracted blocks |
+| phase margin, bias tail amplifier | at least 45 deg | 86.5 deg (slow) | loops, extracted blocks |
+| phase margin, bias bandgap amplifier | at least 45 deg | 64.1 deg (slow) | loops, extracted blocks |
+| start-up on 1 and 100 us ramps, 10 parts a corner | at most 10 us | 1.54 us (slow, sample 3); outputs within 18.6 mV of VDD - 0.8 V | startup, extracted blocks |
+| start-up with IREF 10 us after VDD (stretch) | none | up to 2.02 us; 4 of 10 fast runs stop with a timestep error, so the row prints no figure | startup, extracted blocks |
+| supply current at typical, 3.3 V | at most 6 mA | 4.22 mA | idd, extracted blocks |
+| model high-pass corner against transistors, tt | within 15% | 0.57% | model, the model against the extracted channel |
+| LO leakage offset (stretch, printed) | none | 2.96 mV at tt | leak, extracted blocks |
+| loop noise penalty at 1 MHz (stretch) | at most 0.5 dB | 0.32 dB (slow), a .noise estimate | noise, extracted blocks |
 | power-up settling to 1 mV, on the model (stretch) | at most 50 us | 40.0 us (slow); 49.5 us at ss, wcs, 3.0 V, 105 C in the crossings | settle, model |
+| gm_stage: largest Vce at 3.6 V, wire resistance extracted | at most 1.5 V | 1.21 V (fast) | gm, extracted (signoff/gm_stage.toml) |
+| gm_stage: conversion gain at 3.6 V, wire resistance extracted | at least 20 dB | 21.88 dB (fast) | gm, extracted (signoff/gm_stage.toml) |
+| switch_quad: largest Vce at 3.6 V | at most 1.5 V | 1.33 V (fast) | quad, extracted (signoff/switch_quad.toml) |
+| switch_quad: conversion gain at 3.6 V | at least 20 dB | 22.21 dB (fast) | quad, extracted (signoff/switch_quad.toml) |
+| switch_quad: share of the emitter current steered, static LO | at least 90% | 99.71% (fast) | steer, extracted (signoff/switch_quad.toml) |
+
+The LO leakage offset read 2.03 mV at tt before the RF core was drawn (752ee8e) and 0.69 mV in
+the CI run of fae4875, where the RF core's schematics had lost their wire-load capacitors
+(a18532e). The leaked LO reaches RFP almost in quadrature with the LO at the quad's bases, so
+the offset is about 21 mV times the sine of a small phase error, and the gm_stage's 20 fF base
+loads and the 40 fF on CP and CN each add about 2 degrees of delay in the RF path. With the
+RF core extracted it reads 2.96 mV over the leak bench's window from 20 ns (2.90 mV over the
+older window from 100 ns, where the offset loop has removed a little more of it). The noise
+penalty with the RF core extracted is 0.32 dB at slow against 0.25 dB on the schematic RF core.
 
 The OTA's open-loop DC gain is printed by the loops bench (ota_gain_db) and the common-mode PMOS
 saturation margin by the suppress bench at every corner (cm_margin_v). The vce bench also prints
@@ -71,19 +79,19 @@ the 2 f_LO common-mode ripple at the outputs, the LO pins and CP/CN. A .noise fi
 is an estimate, since the kit's rhigh and sg13_hv noise models are known to be weak. Every row
 of the specification is built and met, so signoff/pending, which `make test` prints before the
 runs and which would list a row not met with its reason, is empty. The stretch case with IREF
-arriving 10 us after VDD prints no figure at fast, because 5 of its 10 runs there stop on an
-ngspice timestep error (doc/failures.md).
+arriving 10 us after VDD prints no figure, because 4 of its 10 runs at fast stop on an ngspice
+timestep error (doc/failures.md).
 
 Records made outside CI, each by its make target and committed with its generator:
 
 | Record | Target | Result |
 |---|---|---|
-| every bench at eight corner crossings (doc/crossings.md) | `make crossings` | made before the RF core was drawn, with its schematics' wire loads, and not run again since: every row met; largest Vce 1.39 V (ss, wcs, 3.0 V, 105 C, run at 3.6 V); smallest gain 22.06 dB; power-up settling on the model 49.5 us (ss, wcs, 3.0 V, 105 C) |
-| the gain bench on the RF core's schematic, extracted, and extracted with the gm_stage's wire resistance, at tt, slow and fast (doc/gain_views.md) | `make gain-views` | extracted 24.94, 27.37 and 22.05 dB at tt, slow and fast against 25.14, 27.56 and 22.25 dB on the schematic (0.19 to 0.20 dB of layout cost), 24.80, 27.23 and 21.90 dB with the gm_stage's wire resistance; made at 6ed23db, and a re-run at the current generator gave the same figures but lost the operating point at fast, extracted (doc/failures.md) |
-| trim of 100 mismatched parts at tt (doc/mismatch.md) | `make mismatch` | worst residual 0.41 mV; 0.94 mV sigma before trim |
-| offset against all 32 codes at -40, 27 and 105 C on one part (doc/trim_sweep.md) | `make sweep` | step 0.589, 0.596 and 0.608 mV a code |
+| every bench at eight corner crossings (doc/crossings.md) | `make crossings` | all three drawn blocks extracted, every row met: largest Vce 1.390 V (ss, wcs, 3.0 V, 105 C, run at 3.6 V), smallest gain 21.99 dB and smallest suppression 82.06 dB (ff, bcs, 3.0 V, 105 C), power-up settling on the model 49.5 us (ss, wcs, 3.0 V, 105 C); made at 6bdd3dc to bc1a763 (the vce bench ran with KLU at six crossings, which gives Sparse 1.3's figures to the printed digit), 4.7 CPU-hours and 54 minutes on 8 cores |
+| the gain bench on the RF core's schematic, extracted, and extracted with the gm_stage's wire resistance, at tt, slow and fast (doc/gain_views.md) | `make gain-views` | extracted 24.94, 27.37 and 22.05 dB at tt, slow and fast against 25.14, 27.56 and 22.25 dB on the schematic (0.19 to 0.20 dB of layout cost), 24.80, 27.23 and 21.90 dB with the gm_stage's wire resistance; made at e26c06f, 56 CPU-minutes |
+| trim of 100 mismatched parts at tt (doc/mismatch.md) | `make mismatch` | worst residual 0.41 mV; 0.94 mV sigma before trim; made at a745cd2 with the RF core on its schematics and not run again since |
+| offset against all 32 codes at -40, 27 and 105 C on one part (doc/trim_sweep.md) | `make sweep` | step 0.589, 0.596 and 0.608 mV a code; a by-hand run on the schematic blocks, made at a745cd2 |
 | the model against the transistors at tt (doc/model_check.md) | `make model-check` | high-pass corner 30.06 kHz against 30.23 kHz (0.57%, schematic core); offset against code within 0.88 LSB of make sweep's part |
-| every figure above, tagged model, schematic or extracted, with its plots (doc/datasheet.md) | `make datasheet` | made from the local `make test` run of 2026-12-22 23:48 UTC |
+| every figure above, tagged model, schematic or extracted, with its plots (doc/datasheet.md) | `make datasheet` | made from the clean-clone CI run of db90b92; it names the channel's run by dfe1af1, the last commit before that report was written, which changed only doc/crossings.md |
 
 ## The drawn blocks
 
@@ -186,7 +194,7 @@ make bench CORNER=slow TEMP=-40 VDD=3.0   # the transistor benches at one corner
 make layout                    # the three drawn blocks' GDS and their pictures
 make gain-views                # the gain bench with the RF core on its schematic and extracted
 make sweep                     # offset against every trim code at three temperatures
-make crossings                 # every bench at the corner crossings, about 30 minutes on 8 cores
+make crossings                 # every bench at the corner crossings, about an hour on 8 cores
 make mismatch                  # the trim on 100 mismatched parts at tt
 make model-check               # the model against the transistors (doc/model_check.md)
 make datasheet                 # doc/datasheet.md from the last sign-off run and the records
@@ -207,9 +215,21 @@ its supply or falls back to a transient operating point fails the trim.
 The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python
 module ($PYTHON_EXE), Python 3.11 with pytest, numpy and matplotlib, and
 `signoff`, the sign-off command installed on the machine. `signoff run signoff/channel.toml`
-judges every row of the specification at every corner, and `signoff run signoff/core.toml`
-judges the drawn core. Each run's last line is its verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list. .ci/run installs what the
-project uses and runs `make test`, which builds the layout from source first. On a clean clone with an empty HOME, at commit f27d795, that run took 19 min on 8 cores (the channel's spec check 1054 s, its faults 66 s, the core's run about 15 s), both configurations ended SIGNOFF PASS, and every figure of values.csv equalled the run behind the table.
+judges every row of the specification at every corner, and signoff/core.toml, gm_stage.toml and
+switch_quad.toml judge the drawn blocks (DRC, LVS, extraction and their own rows). Each run's
+last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list. .ci/run installs what the project uses and runs
+`make test`, which builds the layouts from source first and runs the four configurations side
+by side.
+
+On a clean clone of db90b92 with an empty HOME, on 8 cores, that run took 25.0 minutes and 174
+CPU-minutes (user and system), and all four configurations ended SIGNOFF PASS. The channel's
+spec check took 1452 s and its two planted faults 20 s, the gm_stage's spec check 564 s, the
+switching quad's 431 s and the core's 11 s. By the time stamps of each run's folder, the shares
+of the benches were: trim 32% (30 parts), startup 17% (90 runs), vce 14% (6 runs), gm 12%
+(3 runs), quad 9% (3 runs), gain 8% (3 runs), suppress 5%, leak 2%, and noise, steer, settle,
+loops, flat, model, core and idd together 2%. A trim part takes about 70 CPU-seconds. The run
+is 24 CPU-minutes over the 150 that CI should take on a 2-core machine; doc/failures.md lists
+what was tried.
 
 The channel has no on-chip logic (the trim bits are pins), so there is no logic bench or flow.

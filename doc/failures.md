@@ -340,3 +340,23 @@ directly and read 89.139 and 88.969 dB, the figures of that crossing before the 
 drawn. At tt, slow and fast abstol 1e-12 A gave the suppression and range of abstol 1e-14 A to
 1e-5 dB (89.08665 and 88.9164, 93.16213 and 93.00195, 82.39921 and 82.17323 dB), so the
 bench now uses it.
+
+## CI run time: 174 CPU-minutes against 150
+The clean-clone CI run of db90b92 took 25.0 minutes and 174 CPU-minutes on 8 cores, all four
+configurations SIGNOFF PASS. Attempts to bring it to 150 CPU-minutes:
+- The vce bench reads one settled 10 MHz period from 20 ns (120 ns in place of 200 ns), the
+  leak bench 25 ns from 20 ns (45 ns in place of 150 ns), the gm bench solves with KLU, and the
+  quad's planted fault runs on a DC bench (steer): about 59 CPU-minutes less by the benches'
+  own runs, with every row's figure within 0.1 mV and 0.43% of ripple of the old windows.
+- KLU in the vce and leak decks saved a quarter and a third of their time, but at ff, wcs,
+  3.0 V, 105 C the vce bench's supply sweep then failed its first point (singular matrix), where
+  Sparse 1.3 solves it, so both are back on Sparse 1.3.
+- A largest time step of 8 ps in place of 4 ps in the gain, vce, gm and quad transients saved
+  5 to 20% of their time but moved the conversion gain by 0.09 to 0.10 dB (24.846 against
+  24.942 dB at tt), over the 0.05 dB allowed, so it was not kept.
+- noopiter in the trim's sweeps saved a fifth of the trim (two parts at fast: 138 against 177
+  CPU-seconds, run side by side).
+The trim (32% of the run) is the largest share. Its cold sweeps take about 6 s each against
+1.3 s at 27 C. A nodeset per held point, with an operating point in place of each sweep, read
+the same offset to 0.1 nV in a third of the time in a scratch run, but needs a reload of the
+deck at each held point; it is not built.
