@@ -9,7 +9,7 @@ dufel-servo offset core alone, OTA common-mode feedback loop gain by voltage and
 * from the common mode through rfeed and from OTAN through rback, ten times larger.
 * That is negative feedback, because INP drives OTAN through the integrating capacitor.
 .subckt core_open vdd cm params: v=0 i=0
-xcore vdd 0 bbp bbn cm cm iota dacp dacn vtail otap otan otap otan drive sense offset_core
+xcore vdd 0 bbp bbn cm cm iota dacp dacn vtail otap otan otap otan drive sense vdd offset_core
 xtrim vdd 0 0 0 0 0 vdd dacp dacn vtail trim_dac $ code 16
 iota vdd iota 20u
 rfeedp cm bbp 100k

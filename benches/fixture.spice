@@ -27,5 +27,17 @@ rtrim2 trim_s2 trim2 1k
 rtrim3 trim_s3 trim3 1k
 rtrim4 trim_s4 trim4 1k
 
+* mode pins, static CMOS levels on the supply like the trim pins, low (operation, normal
+* mode) unless a bench sets pd or fast to 1. A pin left undriven is modelled as 1 Mohm to
+* mid-rail: level 0.5 with pd_r or fast_r = 1meg. A pin falls with a 10 ns edge at pd_fall or
+* fast_fall (never, by default).
+.param pd=0 fast=0 pd_r=1k fast_r=1k pd_fall=1 fast_fall=1
+vpd_level pd_level 0 pwl(0 {pd} {pd_fall} {pd} {pd_fall+10n} 0)
+vfast_level fast_level 0 pwl(0 {fast} {fast_fall} {fast} {fast_fall+10n} 0)
+bpd pd_s 0 v=v(vdd)*v(pd_level)
+bfast fast_s 0 v=v(vdd)*v(fast_level)
+rpd pd_s pd {pd_r}
+rfast fast_s fast {fast_r}
+
 * baseband load
 cload bbp bbn 2p

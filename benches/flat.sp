@@ -1,7 +1,7 @@
 dufel-servo baseband flatness, loop closed, LO static
 .include cells/channel.spice
 .include benches/fixture.spice
-xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
+xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 pd fast channel
 
 * differential test current in place of the quad's baseband current
 iinj_p 0 bbp dc 0 ac 0.5

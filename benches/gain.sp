@@ -2,7 +2,7 @@ dufel-servo conversion gain, 5.25 GHz RF to 10 MHz baseband
 .include cells/channel.spice
 .include benches/fixture.spice
 .param lo_dc=0 lo_amp=0.3 rf_amp=2.83m
-xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
+xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 pd fast channel
 
 * quadrature products for the 10 MHz and 5.25 GHz amplitudes
 bbb_i bb_i 0 v=(v(bbp)-v(bbn))*sin(2*pi*10e6*time)

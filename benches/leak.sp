@@ -2,11 +2,11 @@ dufel-servo output offset made by LO leakage into the RF port
 .include cells/channel.spice
 .include benches/fixture.spice
 .param lo_dc=0 lo_amp=0.3
-xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
+xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 pd fast channel
 
 * the same channel with no leakage, its own RF termination, as the reference
 iref_ref vdd iref_ref 50u
-xref vdd 0 rfp_ref rfn_ref lop lon bbp_ref bbn_ref iref_ref trim0 trim1 trim2 trim3 trim4 channel
+xref vdd 0 rfp_ref rfn_ref lop lon bbp_ref bbn_ref iref_ref trim0 trim1 trim2 trim3 trim4 pd fast channel
 rrfp_ref rfp_ref 0 50
 rrfn_ref rfn_ref 0 50
 cload_ref bbp_ref bbn_ref 2p

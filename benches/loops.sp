@@ -5,7 +5,7 @@ dufel-servo loop gains, LO static, by voltage and current injection
 * Every loop of the channel is opened at its port pair by a 0 V source in series and a 0 A
 * source at the sense side, so one operating point serves all twelve AC runs. Each run drives
 * one loop's voltage or current injection, and T = (Tv Ti - 1) / (Tv + Ti + 2).
-xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 sp sn dp dn op on cp cn
+xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 pd fast sp sn dp dn op on cp cn
 + fb_drive fb_sense tail_drive tail_sense gap_drive gap_sense channel_open
 
 * offset loop, differential, at the steering drains

@@ -1,7 +1,7 @@
 dufel-servo output noise added by the offset loop, a .noise estimate with the LO static
 .include cells/channel.spice
 .include benches/fixture.spice
-xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
+xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 pd fast channel
 
 * the same channel with its steering drains off the loads, so the loop adds nothing
 iref_open vdd iref_open 50u

@@ -37,7 +37,11 @@ rtrim2 trim_s2 trim2 1k
 rtrim3 trim_s3 trim3 1k
 rtrim4 trim_s4 trim4 1k
 
-xdut vdd_dut 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
+* mode pins low (operation, normal mode) through 1 kohm
+rpd pd 0 1k
+rfast fast 0 1k
+
+xdut vdd_dut 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 pd fast channel
 cload bbp bbn 2p
 
 * bench times in microseconds, as node voltages for the control block

@@ -11,11 +11,11 @@ dufel-servo switch_quad commutation, LO held static in each state
 * The channel's blocks are placed here, joined as in cells/channel.spice, so that the quad's
 * emitter and collector pins can carry current sensors. The bench is DC, so the channel's
 * wire-load capacitors are left out.
-xbias vdd 0 iref itail igm iquad iota icm vcmref tail tail gap gap bias_cell
+xbias vdd 0 iref itail igm iquad iota icm vcmref tail tail gap gap pd fast pdb fastb bias_cell
 xgm vdd 0 rfp rfn itail igm cp cn gm_stage
-xquad vdd 0 lop lon cp_quad cn_quad bbp_quad bbn_quad iquad switch_quad
+xquad vdd 0 lop lon cp_quad cn_quad bbp_quad bbn_quad iquad pdb switch_quad
 xcm vdd 0 bbp bbn bbp bbn vcmref icm cm_loop
-xoffset vdd 0 bbp bbn bbp bbn iota dacp dacn vtail ota_p ota_n ota_p ota_n cmfb cmfb offset_core
+xoffset vdd 0 bbp bbn bbp bbn iota dacp dacn vtail ota_p ota_n ota_p ota_n cmfb cmfb fastb offset_core
 xtrim vdd 0 trim0 trim1 trim2 trim3 trim4 dacp dacn vtail trim_dac
 
 * current sensors, positive into the quad's collectors and out of its emitters

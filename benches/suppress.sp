@@ -3,7 +3,7 @@ dufel-servo suppression of a load-mismatch offset
 .include benches/fixture.spice
 
 * loop closed
-xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
+xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 pd fast channel
 
 * loop open: the steering drains go to a bench level in place of the loads
 iref_open vdd iref_open 50u

@@ -2,7 +2,7 @@ dufel-servo npn13G2 junction voltages and common-mode ripple, LO and RF running
 .include cells/channel.spice
 .include benches/fixture.spice
 .param lo_dc=0 lo_amp=0.3 rf_amp=20m
-xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel
+xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 pd fast channel
 
 * The bias npn13G2 (gm_stage XQB, switch_quad XQR, bias_cell Q1 to Q9) are
 * diode-connected, so their Vce is one Vbe and their Vbc is zero.

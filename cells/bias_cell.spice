@@ -1,15 +1,20 @@
 * bias_cell: channel biases from IREF
-.subckt bias_cell VDD VSS IREF ITAIL IGM IQUAD IOTA ICM VCMREF OB OBG BO BOG
+.subckt bias_cell VDD VSS IREF ITAIL IGM IQUAD IOTA ICM VCMREF OB OBG BO BOG PD FAST PDB FASTB
 * OB/OBG and BO/BOG are the two amplifier outputs and the gates they drive, joined
-* outside the cell so that the loops bench can open them
+* outside the cell so that the loops bench can open them.
+* PD and FAST are the channel's mode pins. The cell holds both pin receivers and gives
+* PDB (high in operation) to the switching quad's divider switch and FASTB (low in fast
+* mode) to the offset core's fast-mode switches.
 
 * reference diode, long L for matching, R1 gives 0.5 V at 50 uA
 * IREF runs through R1 in the diode's source, so V(VA) = IREF R1 with no mirror error
-XMN1 IREF IREF VA VSS sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41.52u pd=41.52u
+XMN1 IREF IREF VAD VSS sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41.52u pd=41.52u
+XMN1D VAD VDD VA VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u $ always on, the same drop as XMN2's cut switch keeps the copy 1:1
 XR1 VA VSS VSS rppd w=1u l=38.4u
 
 * degenerated NMOS copy of IREF, same sizes as XMN1 and R1
-XMN2 PG IREF NS2 VSS sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41.52u pd=41.52u
+XMN2 PG IREF NS2D VSS sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41.52u pd=41.52u
+XMN2C NS2D PDB NS2 VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u $ cuts the copy in power-down, or PG's pull-up would carry its 50 uA
 XR2 NS2 VSS VSS rppd w=1u l=38.4u
 
 * PMOS reference, 10 uA a finger
@@ -180,6 +185,48 @@ XMN10 VCMREF BOG VSS VSS sg13_hv_nmos w=12u l=20u ng=3 as=4.56p ad=4.56p ps=26.2
 XR4 VDD VCMREF VSS rppd w=2u l=472.8u
 XC3 VCMREF VDD cap_cmim w=26u l=26u
 
+* power-down pin receiver
+* A weak long pull-up holds an undriven PD in power-down: against 1 Mohm to mid-rail it lifts
+* the pin to 2.07 to 2.85 V (0.8 uA at most, ff, 3.6 V, 105 C). The first inverter's narrow
+* PMOS sets its threshold near the NMOS threshold, below that level, and at that level it
+* draws 0.7 uA at most (ff, 3.6 V, 105 C) while it still gives 14 to 39 uA with the pin low.
+* At 0.5u/20u (2 uA) PDN was the last node up in gmin stepping, so the channel met power-down
+* half-way and its first operating point failed at slow (doc/failures.md).
+* Two more inverters give PDI (high in power-down) and PDB.
+XMPDU PD VSS VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ pull-up, under 1 uA
+XMPD1P PDN PD VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ narrow, sets a low threshold
+XMPD1N PDN PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMPD2P PDI PDN VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ drives the seven NMOS pulls
+XMPD2N PDI PDN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMPD3P PDB PDI VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ drives the PMOS pulls, the cut switch and the quad's divider switch
+XMPD3N PDB PDI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+
+* power-down pulls: NMOS bias lines and both amplifier outputs to VSS, PMOS gate lines to VDD
+* Nothing drives these lines in power-down, so minimum switches hold them; off, each leaks
+* under a nanoampere into lines that carry 20 uA or more.
+XMPLG IGM PDI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMPLQ IQUAD PDI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMPLO IOTA PDI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMPLC ICM PDI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMPLT ITAIL PDI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMPLA OBG PDI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMPLB BOG PDI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMPLP PG PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMPLR TG PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+
+* fast-mode pin receiver
+* A weak long pull-down holds an undriven FAST in normal mode. Its first inverter has a weak
+* NMOS, so its threshold sits near VDD less the PMOS threshold, well above the 1.3 V or so at
+* which the pull-down holds the pin against 1 Mohm to mid-rail. Two more inverters give
+* FASTB, low in fast mode, with a sharp edge for the offset core's PMOS switches.
+XMFSD FAST VDD VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ pull-down, under 1 uA
+XMFS1P FSN FAST VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMFS1N FSN FAST VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ weak, sets a high threshold
+XMFS2P FSI FSN VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMFS2N FSI FSN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMFS3P FASTB FSI VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ drives two 21 um PMOS gates
+XMFS3N FASTB FSI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+
 * wire loads
 CW1 IREF VSS 10f
 CW2 VA VSS 5f
@@ -202,4 +249,7 @@ CW18 SI VSS 5f
 CW19 SC VSS 5f
 CW20 SD VSS 5f
 CW21 SB VSS 5f
+CW22 PDB VSS 10f
+CW23 PDI VSS 10f
+CW24 FASTB VSS 5f
 .ends bias_cell

@@ -2,13 +2,13 @@
 
 * Every loop of the channel is opened at a port pair here, driver side first, so the
 * loops bench can insert its injection sources; channel joins each pair.
-.subckt channel_open VDD VSS RFP RFN LOP LON BBP BBN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt channel_open VDD VSS RFP RFN LOP LON BBP BBN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PD FAST
 + STEERP STEERN CMP CMN OTAP OTAN CAPP CAPN CMFBO CMFBI TAILO TAILI GAPO GAPI
-xbias VDD VSS IREF itail igm iquad iota icm vcmref TAILO TAILI GAPO GAPI bias_cell
+xbias VDD VSS IREF itail igm iquad iota icm vcmref TAILO TAILI GAPO GAPI PD FAST pdb fastb bias_cell
 xgm VDD VSS RFP RFN itail igm cp cn gm_stage
-xquad VDD VSS LOP LON cp cn BBP BBN iquad switch_quad
+xquad VDD VSS LOP LON cp cn BBP BBN iquad pdb switch_quad
 xcm VDD VSS BBP BBN CMP CMN vcmref icm cm_loop
-xoffset VDD VSS BBP BBN STEERP STEERN iota dacp dacn vtail OTAP OTAN CAPP CAPN CMFBO CMFBI offset_core
+xoffset VDD VSS BBP BBN STEERP STEERN iota dacp dacn vtail OTAP OTAN CAPP CAPN CMFBO CMFBI fastb offset_core
 xtrim VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 dacp dacn vtail trim_dac
 
 * wire loads between blocks
@@ -24,9 +24,11 @@ cw_icm icm VSS 30f
 cw_vcmref vcmref VSS 30f
 cw_dacp dacp VSS 10f
 cw_dacn dacn VSS 10f
+cw_pdb pdb VSS 40f
+cw_fastb fastb VSS 30f
 .ends
 
-.subckt channel VDD VSS RFP RFN LOP LON BBP BBN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-xcore VDD VSS RFP RFN LOP LON BBP BBN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt channel VDD VSS RFP RFN LOP LON BBP BBN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PD FAST
+xcore VDD VSS RFP RFN LOP LON BBP BBN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PD FAST
 + BBP BBN BBP BBN ota_p ota_n ota_p ota_n cmfb cmfb tail tail gap gap channel_open
 .ends

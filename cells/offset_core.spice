@@ -1,7 +1,8 @@
 * offset servo integrator, OTA and steering pair
 * Each loop inside leaves through a port pair (STEER, OTA/CAP, CMFBO/CMFBI) that the
 * channel joins, so the loops bench can open it.
-.subckt offset_core VDD VSS BBP BBN STEERP STEERN IOTA DACP DACN VTAIL OTAP OTAN CAPP CAPN CMFBO CMFBI
+.subckt offset_core VDD VSS BBP BBN STEERP STEERN IOTA DACP DACN VTAIL OTAP OTAN CAPP CAPN CMFBO CMFBI FASTB
+* FASTB low is fast mode: R_f joins each R_in and the high-pass corner rises about 16 times.
 
 * reference and bias line
 XMREF IOTA IOTA VSS VSS sg13_hv_nmos w=10u l=5u ng=2 as=3.8p ad=1.9p ps=21.52u pd=10.76u $ 20 uA, two 10 uA units
@@ -11,6 +12,12 @@ XCFILT VTAIL VSS cap_cmim w=25.8u l=25.8u $ 1 pF, filters the tail gate line, wh
 * input resistors and integrating capacitors
 XRINP BBP INP VSS rhigh w=1u l=14.66u b=11 $ 280k, twelve segments
 XRINN BBN INN VSS rhigh w=1u l=14.66u b=11 $ 280k
+* fast mode: R_f, about R_in/17 (the OTA's unity-gain delay takes the rest of 16), through a
+* PMOS switch at the BBP/BBN end, the low-impedance side
+XMFP BBP FASTB FP VDD sg13_hv_pmos w=21u l=0.45u ng=3 as=5.46p ad=4.2p ps=31.56u pd=21.04u $ under 3% of R_f at ss, 3.0 V, 105 C
+XMFN BBN FASTB FN VDD sg13_hv_pmos w=21u l=0.45u ng=3 as=5.46p ad=4.2p ps=31.56u pd=21.04u
+XRFP FP INP VSS rhigh w=1u l=10.4u b=0 $ 16.5k, R_in/17
+XRFN FN INN VSS rhigh w=1u l=10.4u b=0 $ 16.5k
 XCINTP INP CAPN cap_cmim w=70.71u l=70.71u $ 7.5 pF
 XCINTN INN CAPP cap_cmim w=70.71u l=70.71u $ 7.5 pF
 

@@ -1,5 +1,7 @@
 * switch_quad: npn13G2 Gilbert quad with rhigh loads and LO bias
-.subckt switch_quad VDD VSS LOP LON CP CN BBP BBN IQUAD
+.subckt switch_quad VDD VSS LOP LON CP CN BBP BBN IQUAD PDB
+* PDB is high in operation; low, it opens the mid-span divider, the block's one path from
+* VDD to VSS that no bias line turns off.
 
 * quad
 XQ1 BBP LOP CP VSS npn13G2 Nx=2
@@ -33,7 +35,8 @@ XMP2 VQB PG VDD VDD sg13_hv_pmos w=80u l=2u ng=8 as=19.0p ad=15.2p ps=103.8u pd=
 * Each arm is drawn in twelve segments. The model adds 1.27 um of length per bend, so
 * l=11.755u b=11 gives the 39.89 kohm of one 155 um segment at tt, within 0.01%.
 XRA VDD MID VSS rppd w=1u l=11.755u b=11
-XRB MID VSS VSS rppd w=1u l=11.755u b=11
+XRB MID DFOOT VSS rppd w=1u l=11.755u b=11
+XMDS DFOOT PDB VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=4.56p ad=3.8p ps=29.28u pd=23.04u $ divider switch, about 100 ohm, 0.25% of an arm
 
 * mid-span plus one Vbe
 * XQR runs at 20 uA, about 1/19 of the quad's density, to stay in the bias

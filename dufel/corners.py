@@ -65,7 +65,7 @@ def channel_deck(path, title, header, netlist):
         f".include {netlist}",
         f".include {ROOT}/cells/channel.spice",
         f".include {ROOT}/benches/fixture.spice",
-        "xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 channel",
+        "xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 pd fast channel",
         ".options reltol=1e-6 vntol=1e-9 abstol=1e-12 itl1=400 rshunt=1e12",
         ".end",
     ])
