@@ -21,6 +21,10 @@ BIT_CODES = {0: 17, 1: 18, 2: 20, 3: 24, 4: 0}
 # mid-band reference of the high-pass corner, well inside the baseband
 MID_BAND = 2e6
 
+# With FAST high the corner is near 500 kHz, so its reference moves up to about the geometric
+# middle of that corner and the output pole near 40 MHz, where either costs under 2%.
+FAST_MID_BAND = 5e6
+
 # differential current pushed into the servo block to drive its steering pair to the limit
 OVERDRIVE = 4e-3
 
@@ -31,6 +35,13 @@ READ_AT = 1e4
 POWERUP_RAW = 0.05
 SETTLE_BAND = 1e-3
 POWERUP_STOP = 400e-6
+POWERUP_STEP = 100e-9
+
+# wake-up: FAST held high from the start, then falling with the fixture's 10 ns edge
+WAKE_FAST = 5e-6
+WAKE_EDGE = 10e-9
+WAKE_STOP = 100e-6
+WAKE_STEP = 20e-9
 
 
 @dataclass
@@ -40,6 +51,7 @@ class Parameters:
     gm_steer: float
     i_limit: float
     r_in: float
+    r_fast: float
     c_int: float
     a0: float
     f_unity: float
@@ -60,9 +72,13 @@ class Parameters:
         bits[4] -= 1
         return sum(weight * bit for weight, bit in zip(self.weights(), bits))
 
-    def hp_corner(self):
+    def input_resistance(self, fast=False):
+        """The integrator's input resistance, r_in alone or with r_fast beside it."""
+        return 1 / (1 / self.r_in + 1 / self.r_fast) if fast else self.r_in
+
+    def hp_corner(self, fast=False):
         """High-pass corner of the loop's own equations, for a first check of a run."""
-        return self.gm_steer * self.r_load / (2 * math.pi * self.r_in * self.c_int)
+        return self.gm_steer * self.r_load / (2 * math.pi * self.input_resistance(fast) * self.c_int)
 
 
 def compile_model(folder):
@@ -92,10 +108,10 @@ def at(frequency, scale, values):
     return float(numpy.interp(math.log10(frequency), numpy.log10(scale), values))
 
 
-def high_pass(scale, response_db):
-    """Lowest frequency at which the response is within 3 dB of its value at MID_BAND."""
-    reference = at(MID_BAND, scale, response_db)
-    below = numpy.nonzero((response_db < reference - 3) & (scale < MID_BAND))[0]
+def high_pass(scale, response_db, mid_band=MID_BAND):
+    """Lowest frequency at which the response is within 3 dB of its value at mid_band."""
+    reference = at(mid_band, scale, response_db)
+    below = numpy.nonzero((response_db < reference - 3) & (scale < mid_band))[0]
     if len(below) == 0 or below[-1] + 1 >= len(scale):
         raise SpiceError("the response never falls 3 dB below its mid-band value")
     last = below[-1]
@@ -167,8 +183,12 @@ def decks(folder, header, netlist):
         ".end",
     ])
 
+    # The fixture drives FAST from .param fast, and a later .param wins.
+    transistors_fast = transistors.replace("\n.end", "\n.param fast=1\n.end")
+
     paths = {}
-    for name, text in (("load", load), ("servo", servo), ("transistors", transistors)):
+    for name, text in (("load", load), ("servo", servo), ("transistors", transistors),
+                       ("transistors_fast", transistors_fast)):
         paths[name] = folder / f"{name}.sp"
         paths[name].write_text(text + "\n")
     return paths
@@ -232,8 +252,17 @@ def run_servo(deck, folder, env, vdd):
         session.command("let gms = abs((i(vsteerp)-i(vsteern))/(v(ota_p)-v(ota_n)))")
         session.command("wrdata servo.txt hmag hphase rin gms")
 
+        # FAST high: R_f and its switch join R_in
+        session.command(f"alter vfast dc={vdd}")
+        session.command("ac dec 20 1k 100k")
+        session.command("let rin = abs((v(bbp)-v(bbn))/(i(vinp)-i(vinn)))")
+        session.command("wrdata servo_fast.txt rin")
+
     scale, hmag, hphase, rin, gms = columns(Path(folder) / "servo.txt", 4)
     r_in = at(READ_AT, scale, rin)
+    r_both = at(READ_AT, *columns(Path(folder) / "servo_fast.txt", 1))
+    if r_both >= r_in:
+        raise SpiceError(f"the input resistance with FAST high, {r_both:g} ohm, is not below R_in, {r_in:g} ohm")
     c_int = 1 / (2 * math.pi * READ_AT * r_in * at(READ_AT, scale, hmag))
 
     # The OTA's own unity-gain frequency, where the integrator's phase departs 45 deg from -1/sRC.
@@ -248,16 +277,17 @@ def run_servo(deck, folder, env, vdd):
         r_load=0, c_load=0,
         gm_steer=at(READ_AT, scale, gms),
         i_limit=min(limit[0] for limit in limits),
-        r_in=r_in, c_int=c_int,
+        r_in=r_in, r_fast=1 / (1 / r_both - 1 / r_in), c_int=c_int,
         a0=float(hmag[0]), f_unity=f_unity,
         ota_limit=min(limit[1] for limit in limits),
         vos=vos, w0=weights[0], w1=weights[1], w2=weights[2], w3=weights[3], w4=weights[4],
     )
 
 
-def run_transistors(deck, folder, env):
+def run_transistors(deck, folder, env, mid_band=MID_BAND):
     """The channel's own high-pass corner, as the flat bench drives it."""
-    return high_pass(*ac_curve(deck, folder, env, "transistors", "dec 40 100 100meg", "db(v(bbp)-v(bbn))"))
+    curve = ac_curve(deck, folder, env, Path(deck).stem, "dec 40 100 100meg", "db(v(bbp)-v(bbn))")
+    return high_pass(*curve, mid_band=mid_band)
 
 
 def parameters(folder, header, netlist, vdd, env=None):
@@ -288,19 +318,22 @@ def run_model(folder, osdi, body, control, name):
     return folder
 
 
-def model_high_pass(parameters, folder, osdi):
-    body = [model_line(parameters), "nservo out x ota pole servo", "iin 0 out dc 0 ac 1"]
+def model_high_pass(parameters, folder, osdi, fast=False):
+    name, level, mid_band = ("model_ac_fast", 1, FAST_MID_BAND) if fast else ("model_ac", 0, MID_BAND)
+    body = [model_line(parameters), "nservo out x ota pole fast servo", f"vfast fast 0 dc {level}",
+            "iin 0 out dc 0 ac 1"]
     control = ["ac dec 40 100 100meg", "let response = db(v(out))", "wrdata response.txt response"]
-    place = run_model(folder, osdi, body, control, "model_ac")
+    place = run_model(folder, osdi, body, control, name)
     scale, response = columns(place / "response.txt", 1)
-    return high_pass(scale, response)
+    return high_pass(scale, response, mid_band=mid_band)
 
 
 def model_offsets(parameters, folder, osdi, name="model_codes"):
     """The model's output offset at every code, one operating point."""
     body = []
     for code in range(1 << BITS):
-        body += [model_line(parameters, code, name=f"servo{code}"), f"nservo{code} out{code} x{code} ota{code} pole{code} servo{code}"]
+        body += [model_line(parameters, code, name=f"servo{code}"),
+                 f"nservo{code} out{code} x{code} ota{code} pole{code} 0 servo{code}"]
     control = ["op", "wrdata codes.txt " + " ".join(f"v(out{code})" for code in range(1 << BITS))]
     place = run_model(folder, osdi, body, control, name)
     data = numpy.loadtxt(place / "codes.txt", ndmin=2)
@@ -309,23 +342,35 @@ def model_offsets(parameters, folder, osdi, name="model_codes"):
     return [float(data[0, 2 * code + 1]) for code in range(1 << BITS)]
 
 
-def powerup(parameters, folder, osdi):
+def settled(time, out, band=SETTLE_BAND):
+    """Time from which out stays within band of its last value; SpiceError if only the last point is."""
+    outside = numpy.nonzero(numpy.abs(out - out[-1]) > band)[0]
+    if len(outside) and outside[-1] + 1 >= len(time) - 1:
+        raise SpiceError(f"the model has not settled within {time[-1] * 1e6:g} us")
+    return float(time[outside[-1] + 1]) if len(outside) else 0.0
+
+
+def powerup(parameters, folder, osdi, wake=False):
     """Power-up on the model: the mixer offset applied with every state at zero and the
-    OTA output at its limit, both ways. Returns the longer settling time and its waveform."""
+    OTA output at its limit, both ways. A wake-up starts the same way with FAST high until
+    WAKE_FAST. Returns the longer settling time and its waveform."""
+    if wake:
+        kind, stop, step = "wake", WAKE_STOP, WAKE_STEP
+        fast = f"vfast fast 0 pwl(0 1 {WAKE_FAST:g} 1 {WAKE_FAST + WAKE_EDGE:g} 0)"
+    else:
+        kind, stop, step = "powerup", POWERUP_STOP, POWERUP_STEP
+        fast = "vfast fast 0 dc 0"
+
     worst = None
     for sign in (1, -1):
-        name = f"model_powerup_{'plus' if sign > 0 else 'minus'}"
+        name = f"model_{kind}_{'plus' if sign > 0 else 'minus'}"
         start = sign * parameters.ota_limit
-        body = [model_line(parameters, raw=POWERUP_RAW), "nservo out x ota pole servo",
+        body = [model_line(parameters, raw=POWERUP_RAW), "nservo out x ota pole fast servo", fast,
                 f".ic v(out)=0 v(x)=0 v(ota)={start:.6g} v(pole)={start * 3:.6g}"]
-        control = [f"tran 20n {POWERUP_STOP:g} 0 100n uic", "wrdata powerup.txt v(out)"]
+        control = [f"tran 20n {stop:g} 0 {step:g} uic", f"wrdata {kind}.txt v(out)"]
         place = run_model(folder, osdi, body, control, name)
-        time, out = columns(place / "powerup.txt", 1)
-        final = out[-1]
-        outside = numpy.nonzero(numpy.abs(out - final) > SETTLE_BAND)[0]
-        if len(outside) and outside[-1] + 1 >= len(time) - 1:
-            raise SpiceError(f"the model has not settled within {POWERUP_STOP * 1e6:g} us")
-        settle = float(time[outside[-1] + 1]) if len(outside) else 0.0
+        time, out = columns(place / f"{kind}.txt", 1)
+        settle = settled(time, out)
         if worst is None or settle > worst[0]:
             worst = (settle, time, out)
     return worst

@@ -2,9 +2,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module dufel_servo(out, x, ota, pole);
+module dufel_servo(out, x, ota, pole, fast);
     inout out, x, ota, pole;
-    electrical out, x, ota, pole;
+    input fast;
+    electrical out, x, ota, pole, fast;
 
     // mixer load with its 2 pF
     parameter real r_load = 900 from (0:inf);
@@ -14,8 +15,9 @@ module dufel_servo(out, x, ota, pole);
     parameter real gm_steer = 4.5e-4 from (0:inf);
     parameter real i_limit = 2.4e-4 from (0:inf);
 
-    // integrator
+    // integrator, and the fast-mode branch (R_f and its switch) beside r_in
     parameter real r_in = 2.8e5 from (0:inf);
+    parameter real r_fast = 1.65e4 from (0:inf);
     parameter real c_int = 7.5e-12 from (0:inf);
 
     // OTA gain, unity-gain frequency and output swing
@@ -35,7 +37,7 @@ module dufel_servo(out, x, ota, pole);
     // mixer offset before the loop, as it would appear across r_load
     parameter real v_raw = 0;
 
-    real tau_ota, vtrim, ota_out, steer;
+    real tau_ota, vtrim, ota_out, g_in, steer;
 
     analog begin
         tau_ota = a0 / (`M_TWO_PI * f_unity);
@@ -49,8 +51,11 @@ module dufel_servo(out, x, ota, pole);
         ota_out = ota_limit * tanh(V(pole) / ota_limit);
         I(ota) <+ V(ota) - ota_out;
 
-        // integrator input node: r_in current into c_int
-        I(x) <+ (V(x) - V(out)) / r_in + c_int * ddt(V(x) - V(ota));
+        // integrator input node: r_in, and r_fast while FAST is high, into c_int
+        // V(fast) is a level from 0 (normal mode) to 1 (fast mode), so a FAST edge moves the
+        // conductance smoothly rather than switching it at a threshold.
+        g_in = 1 / r_in + V(fast) / r_fast;
+        I(x) <+ (V(x) - V(out)) * g_in + c_int * ddt(V(x) - V(ota));
 
         // load: mixer offset current, steering current, r_load and c_load
         steer = i_limit * tanh(gm_steer * V(ota) / i_limit);

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The loop's model at one corner: the model bench (high-pass corner) or the settle bench (power-up)."""
+"""The loop's model at one corner: the model bench (high-pass corners) or the settle bench (power-up and wake-up)."""
 
 import argparse
 import math
@@ -32,6 +32,7 @@ def print_parameters(found):
     print(f"gm_steer_us = {found.gm_steer * 1e6:.6g}")
     print(f"i_limit_ua = {found.i_limit * 1e6:.6g}")
     print(f"r_in_kohm = {found.r_in * 1e-3:.6g}")
+    print(f"r_fast_kohm = {found.r_fast * 1e-3:.6g}")
     print(f"c_int_pf = {found.c_int * 1e12:.6g}")
     print(f"a0_db = {20 * math.log10(found.a0):.6g}")
     print(f"f_unity_mhz = {found.f_unity * 1e-6:.6g}")
@@ -60,10 +61,19 @@ def main():
             print(f"hp_model_khz = {modelled * 1e-3:.6g}")
             print(f"hp_transistor_khz = {measured * 1e-3:.6g}")
             print(f"hp_error_pct = {abs(modelled - measured) / measured * 100:.6g}")
+
+            modelled = model.model_high_pass(found, folder, osdi, fast=True)
+            measured = model.run_transistors(paths["transistors_fast"], folder, env, mid_band=model.FAST_MID_BAND)
+            print(f"fast_hp_model_khz = {modelled * 1e-3:.6g}")
+            print(f"fast_hp_transistor_khz = {measured * 1e-3:.6g}")
+            print(f"fast_error_pct = {abs(modelled - measured) / measured * 100:.6g}")
         else:
             settle, time, out = model.powerup(found, folder, osdi)
             print(f"settle_us = {settle * 1e6:.6g}")
             print(f"final_offset_mv = {out[-1] * 1e3:.6g}")
+
+            settle, time, out = model.powerup(found, folder, osdi, wake=True)
+            print(f"wake_settle_us = {settle * 1e6:.6g}")
     except SpiceError as error:
         print(f"{args.bench} failed: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""The model against the transistors at tt: high-pass corner, power-up and offset against code (make model-check)."""
+"""The model against the transistors at tt: high-pass corners, power-up, wake-up and offset against code (make model-check)."""
 
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -55,11 +56,15 @@ def main():
 
         modelled = {temp: model.model_offsets(found[temp], work / f"tt-{temp:g}C", osdi) for temp in sweep.TEMPS}
 
-        # high-pass corner and power-up at 27 C
+        # high-pass corners, power-up and wake-up at 27 C
         typical = found[TRIM_TEMP]
         hp_model = model.model_high_pass(typical, work / "tt-27C", osdi)
         hp_transistors = model.run_transistors(corner_paths["transistors"], work / "tt-27C", corner_env)
+        fast_model = model.model_high_pass(typical, work / "tt-27C", osdi, fast=True)
+        fast_transistors = model.run_transistors(corner_paths["transistors_fast"], work / "tt-27C", corner_env,
+                                                 mid_band=model.FAST_MID_BAND)
         settle, time, out = model.powerup(typical, work / "tt-27C", osdi)
+        wake = model.powerup(typical, work / "tt-27C", osdi, wake=True)[0]
     except (SpiceError, TrimError) as error:
         print(f"model-check failed: {error}", file=sys.stderr)
         return 1
@@ -68,6 +73,9 @@ def main():
     worst = max(((abs(modelled[temp][code] - transistors[temp][code]) / lsb, temp, code)
                  for temp in sweep.TEMPS for code in sweep.CODES))
     error_pct = abs(hp_model - hp_transistors) / hp_transistors * 100
+    fast_error_pct = abs(fast_model - fast_transistors) / fast_transistors * 100
+    delay = 1 / (2 * math.pi * typical.f_unity)
+    time_constants = [typical.input_resistance(fast) * typical.c_int for fast in (False, True)]
 
     sweep.write_table(DOC / "model_sweep.csv", modelled, BANNER)
 
@@ -99,7 +107,19 @@ def main():
         "|---|---|---|",
         f"| high-pass corner at tt, 27 C | {hp_model * 1e-3:.2f} kHz | {hp_transistors * 1e-3:.2f} kHz |",
         f"| error of the model's corner | {error_pct:.2f}% | |",
+        f"| high-pass corner with FAST high at tt, 27 C | {fast_model * 1e-3:.1f} kHz | {fast_transistors * 1e-3:.1f} kHz |",
+        f"| error of the model's corner with FAST high | {fast_error_pct:.2f}% | |",
         f"| power-up settling to 1 mV at tt | {settle * 1e6:.1f} us | not run |",
+        f"| wake-up settling to 1 mV at tt, FAST high for the first {model.WAKE_FAST * 1e6:g} us | {wake * 1e6:.2f} us | not run |",
+        "",
+        f"With FAST high, r_fast (R_f with its switch, read from the offset core with FAST high) joins r_in",
+        f"({typical.r_fast * 1e-3:.2f} against {typical.r_in * 1e-3:.1f} kohm). The input resistance falls "
+        f"{typical.r_in / typical.input_resistance(True):.2f} times,",
+        f"the transistors' corner rises {fast_transistors / hp_transistors:.2f} times and the model's "
+        f"{fast_model / hp_model:.2f} times. The model's one-pole OTA",
+        f"adds 1/(2 pi f_unity), {delay * 1e9:.1f} ns here, to the integrator's time constant. That is "
+        f"{delay / time_constants[0] * 100:.1f}% of R_in C_int",
+        f"but {delay / time_constants[1] * 100:.1f}% of the fast time constant, so it lowers the model's fast corner by about that share.",
         "",
         "## Offset against trim code",
         "",
@@ -122,7 +142,11 @@ def main():
     print(f"hp_model_khz = {hp_model * 1e-3:.6g}")
     print(f"hp_transistor_khz = {hp_transistors * 1e-3:.6g}")
     print(f"hp_error_pct = {error_pct:.6g}")
+    print(f"fast_hp_model_khz = {fast_model * 1e-3:.6g}")
+    print(f"fast_hp_transistor_khz = {fast_transistors * 1e-3:.6g}")
+    print(f"fast_error_pct = {fast_error_pct:.6g}")
     print(f"settle_us = {settle * 1e6:.6g}")
+    print(f"wake_settle_us = {wake * 1e6:.6g}")
     print(f"sweep_difference_lsb = {worst[0]:.6g}")
     return 0
 
