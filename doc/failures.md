@@ -122,7 +122,36 @@ arrives at 11 us, after ngspice reports a NaN in an npn13G2's thermal node. Thre
 kept: self-heating off in XQR moved the stop to the quad's XQ4; off in the whole quad as well
 moved it to the gm_stage's XQN4; a 100 ns IREF edge in place of 10 ns let sample 3 finish
 but sample 4 still stopped (3 of 10 again). The stretch row bias_startup_late_iref prints no
-figure for those runs. Not fixed.
+figure for those runs.
+
+Cause, found with the wake-up bench (`signoff sim signoff/channel.toml startup --corner fast
+--schematic --samples 10 --at iref_delay=10u`, and a scratch copy of sample 1's run folder).
+About 110 ns after IREF arrives, the tail current (ITAIL) comes up while the quad's base bias
+(VQB) is still at 0.2 to 0.4 V, because the quad's own PMOS mirror has 240 um by 2 um of gate
+to slew from its 20 uA reference. The quad cannot carry current yet, so the gm_stage's
+transistors saturate. Within 10 ns their emitters fall from 0.5 to 0.01 V and CP and CN from
+0.51 to 0.02 V, and a timestep collapse follows there. With self-heating off on all 90
+npn13G2 the run still stopped, at 11.147 us in place of 11.148 us, on the gm_stage's XQP1, so
+the NaN in the thermal node is a consequence, not the cause. The same run folder finished
+with reltol 1e-5 (settling 2.031 us, 14 CPU-seconds) and with a 2 ns largest step at
+reltol 1e-4 (2.046 us, 212 CPU-seconds), and method=trap stopped as gear did. The saturation
+lasts about 100 ns, is bounded by the tail current and puts no device over its ratings, so the
+circuit was not changed. The start-up and wake-up benches now run at reltol 1e-5: all 20
+late-IREF runs at fast finished (1.958 to 2.074 us), where at 1e-4 3 and 5 of 10 stopped,
+and the wake-up at fast finished 10 of 10, where at 1e-4 6 of 10 stopped 110 ns after PD fell
+on the same device.
+
+## bias_cell: the power-down receiver lost the channel's first operating point
+With the power-down pulls in place, the idd bench's supply sweep failed its first point at
+2.5 V at tt (gmin stepping, source stepping and the transient op all failed, on the bandgap's
+XQA1). Without the pull on BOG it converged. The cause was the first PD inverter's PMOS
+(0.5u/20u, about 2 uA): under gmin stepping's large shunts PDN was the last node to rise, so
+at the middle of the homotopy the channel sat in power-down with its bandgap at zero current,
+then had to start. A 2 um long pull on BOG passed at tt and fast but failed at slow. The PMOS
+is now 0.5u/2u (14 to 39 uA with the pin low); the pin's level when undriven (2.07 to 2.85 V)
+keeps it at 0.7 uA at most. idd then converged at all three corners on the schematics
+(4.2201, 3.3821 and 5.7084 mA at tt, slow and fast, `signoff sim signoff/channel.toml idd
+--schematic`).
 
 ## bias_cell: VCMREF mismatch at fast against the start-up band
 In the sign-off run, sample 6 of 10 at fast settled with the outputs 33 mV below VDD - 0.8 V on
