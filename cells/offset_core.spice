@@ -14,10 +14,10 @@ XRINP BBP INP VSS rhigh w=1u l=14.66u b=11 $ 280k, twelve segments
 XRINN BBN INN VSS rhigh w=1u l=14.66u b=11 $ 280k
 * fast mode: R_f, about R_in/17 (the OTA's unity-gain delay takes the rest of 16), through a
 * PMOS switch at the BBP/BBN end, the low-impedance side
-XMFP BBP FASTB FP VDD sg13_hv_pmos w=21u l=0.45u ng=3 as=5.46p ad=4.2p ps=31.56u pd=21.04u $ under 3% of R_f at ss, 3.0 V, 105 C
-XMFN BBN FASTB FN VDD sg13_hv_pmos w=21u l=0.45u ng=3 as=5.46p ad=4.2p ps=31.56u pd=21.04u
-XRFP FP INP VSS rhigh w=1u l=10.4u b=0 $ 16.5k, R_in/17
-XRFN FN INN VSS rhigh w=1u l=10.4u b=0 $ 16.5k
+XMFP BBP FASTB FP VDD sg13_hv_pmos w=27u l=0.45u ng=3 as=7.02p ad=5.4p ps=39.56u pd=29.04u $ 2.5% of R_f at fast, where bcs and 105 C take R_f to 10 kohm
+XMFN BBN FASTB FN VDD sg13_hv_pmos w=27u l=0.45u ng=3 as=7.02p ad=5.4p ps=39.56u pd=29.04u
+XRFP FP INP VSS rhigh w=1u l=4.91u b=1 $ 16.48k at tt, R_in/17 with the bend counted
+XRFN FN INN VSS rhigh w=1u l=4.91u b=1 $ 16.48k
 XCINTP INP CAPN cap_cmim w=70.71u l=70.71u $ 7.5 pF
 XCINTN INN CAPP cap_cmim w=70.71u l=70.71u $ 7.5 pF
 

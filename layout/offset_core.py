@@ -64,8 +64,10 @@ NMOS_Y = TAP_Y + 2.6
 CHANNEL_Y = NMOS_Y + 7.5 + 2.0
 # Track order, bottom up. VTAIL, the filtered tail bias, gets a free track on each side
 # and no OTA output beside it, to keep coupling off a node that sets every tail current.
+# FASTB switches rail to rail, so it runs on the top track, farthest from INP and INN.
 TRACKS = ["CAPN", "CAPP", "INP", "INN", "TAIL", "DACP", "DACN", "OTAP", "OTAN", "SP1", "SP2", "SR1", "SR2",
-          "CMFBO", "CMR", "VREF", None, "VTAIL", None, "IOTA", "ZP", "ZN", "STEERP", "CMFBI", "STEERN", "BBP", "BBN"]
+          "CMFBO", "CMR", "VREF", None, "VTAIL", None, "IOTA", "ZP", "ZN", "STEERP", "CMFBI", "STEERN", "BBP", "BBN",
+          "FP", "FN", "FASTB"]
 track_y = {net: CHANNEL_Y + 0.5 + index * TRACK_PITCH for index, net in enumerate(TRACKS) if net}
 PMOS_Y = CHANNEL_Y + len(TRACKS) * TRACK_PITCH + 2.0
 rails["VSS"] = TAP_Y + 0.5
@@ -119,6 +121,11 @@ for kind, w, l, bends, a, b in (("rppd", 1, 10.865, 1, "DACP", "ZP"), ("rppd", 1
                                 ("rppd", 1, 11.775, 5, "IOTA", "VTAIL")):
     x = resistor(kind, x, RES_Y, w, l, bends, a, b) + 1.6
 
+# R_f pair, moved right to keep its INP and INN spines clear of the input pair's
+x += 8.5
+for a, b in (("FP", "INP"), ("FN", "INN")):
+    x = resistor("rhigh", x, RES_Y, 1, 4.91, 1, a, b) + 1.6
+
 # PMOS row. The first-stage loads and the CMFB diodes go right, clear of the OTA
 # outputs' Metal5 plates: their gates carry the CMFB loop, and under those plates the
 # coupling took about 1 deg of its phase margin.
@@ -129,6 +136,11 @@ for d, g, w, l, ng in (("STEERP", "OTAP", 64, 2, 4), ("STEERN", "OTAN", 64, 2, 4
                        ("OTAN", "DACN", 40, 2, 4), ("VREF", "VREF", 16, 2, 1), ("DACP", "CMFBI", 21, 5, 3),
                        ("DACN", "CMFBI", 21, 5, 3), ("CMFBO", "CMFBO", 13.5, 5, 2), ("CMR", "CMR", 13.5, 5, 2)):
     prow.append(mos("p", x, PMOS_Y, w, l, ng, d, g, "VDD"))
+    x = prow[-1].right + GAP
+
+# fast-mode switches at the row's end, BBP/BBN on the drain and R_f on the source
+for d, s in (("BBP", "FP"), ("BBN", "FN")):
+    prow.append(mos("p", x, PMOS_Y, 27, 0.45, 3, d, "FASTB", s))
     x = prow[-1].right + GAP
 pmos_right = x - GAP
 
@@ -147,7 +159,7 @@ box("ThickGateOx", PMOS_X - 1.0, PMOS_Y - 1.4, pmos_right + 1.0, PMOS_Y + 16.0 +
 reach = canvas.channel(pins, track_y, SPINE, TRACK, SPINE_CLEAR, drawn=spines)
 
 # port labels, on the Metal2 tracks and the Metal1 rails
-for net in ("BBP", "BBN", "STEERP", "STEERN", "IOTA", "DACP", "DACN", "VTAIL", "OTAP", "OTAN", "CAPP", "CAPN", "CMFBO", "CMFBI"):
+for net in ("BBP", "BBN", "STEERP", "STEERN", "IOTA", "DACP", "DACN", "VTAIL", "OTAP", "OTAN", "CAPP", "CAPN", "CMFBO", "CMFBI", "FASTB"):
     low, high = reach[net]
     canvas.label(net, (low + high) / 2, track_y[net], "Metal2")
 for net, lx in (("VDD", PMOS_X + 1.0), ("VSS", 2.0)):
