@@ -38,12 +38,16 @@ save bbp bbn sp sn voff_p#branch voff_n#branch
 + xdut.xoffset.fp xdut.xoffset.fn xdut.xoffset.inp xdut.xoffset.inn
 let release_mode = @vmode[dc]
 let undriven_mode = @vundriven[dc]
+let default_mode = 1-release_mode-undriven_mode
+set release_on = "$&release_mode"
+set undriven_on = "$&undriven_mode"
+set default_on = "$&default_mode"
 
 * Three runs share this deck. The release_mv row reruns it on every mismatch sample, so with
 * release=1 it runs the release transient alone: FAST falls at 200 ns, and the output offset
 * 2 us later is read against its value before the edge. With undriven=1 it compares FAST
 * undriven with FAST low, and the default run reads the rest with FAST high.
-if release_mode > 0.5
+if $release_on > 0.5
   tran 5n 2.25u 0 10n
   let offset = v(bbp)-v(bbn)
   meas tran before find offset at=200n
@@ -52,16 +56,18 @@ if release_mode > 0.5
   print release_mv
 end
 
-if release_mode+undriven_mode < 0.5
+if $default_on > 0.5
   * closed-loop response to the current injection
   ac dec 40 100 100meg
   let frequency_hz = real(frequency)
   let response = db(v(bbp)-v(bbn))
-  meas ac mid_band find response at=2meg
+  meas ac mid_band find response at=5meg
   meas ac transimpedance find response at=10meg
 
   * high-pass corner: last point under the band less 3 dB, then log interpolation
-  let low_side = (response lt mid_band-3) and (frequency_hz lt 2meg)
+  * The band is read at 5 MHz, as the model bench does with FAST high: at 2 MHz, four times
+  * the corner, it read the corner about 6% low.
+  let low_side = (response lt mid_band-3) and (frequency_hz lt 5meg)
   let last = vecmax(low_side*vector(length(response)))
   let fraction = (mid_band-3-response[last])/(response[last+1]-response[last])
   let hp_khz = 10^(log10(frequency_hz[last])+fraction*log10(frequency_hz[last+1]/frequency_hz[last]))/1e3
@@ -123,7 +129,7 @@ end
 * last point loaded as the nodeset, as the solve route does. A third supply sweep in one run
 * stopped at its 2.5 V start (tt), and an operating point from the undriven nodeset with the
 * pin moved to 0 V failed at ss, wcs, 3.0 V, 105 C.
-if undriven_mode > 0.5
+if $undriven_on > 0.5
   save bbp bbn fast_level
   ac dec 40 100 100meg
   let frequency_hz = real(frequency)
