@@ -187,13 +187,15 @@ XC3 VCMREF VDD cap_cmim w=26u l=26u
 
 * power-down pin receiver
 * A weak long pull-up holds an undriven PD in power-down: against 1 Mohm to mid-rail it lifts
-* the pin to 2.07 to 2.85 V (0.8 uA at most, ff, 3.6 V, 105 C). The first inverter's narrow
-* PMOS sets its threshold near the NMOS threshold, below that level, and at that level it
-* draws 0.7 uA at most (ff, 3.6 V, 105 C) while it still gives 14 to 39 uA with the pin low.
+* the pin to 1.97, 2.14 and 2.30 V at slow, tt and fast (pd bench). It carries the most with
+* the pin driven low, 0.60 uA at fast and 0.91 uA at ff, 3.6 V, -40 C. At l=40u that was
+* 1.2 and 1.8 uA. The first inverter's narrow PMOS sets its threshold near the NMOS
+* threshold, below the undriven level, and at that level it draws about 2 uA at fast while
+* it still gives 14 to 39 uA with the pin low.
 * At 0.5u/20u (2 uA) PDN was the last node up in gmin stepping, so the channel met power-down
 * half-way and its first operating point failed at slow (doc/failures.md).
 * Two more inverters give PDI (high in power-down) and PDB.
-XMPDU PD VSS VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ pull-up, under 1 uA
+XMPDU PD VSS VDD VDD sg13_hv_pmos w=0.5u l=80u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ pull-up, under 1 uA
 XMPD1P PDN PD VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ narrow, sets a low threshold
 XMPD1N PDN PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMPD2P PDI PDN VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ drives the seven NMOS pulls

@@ -67,7 +67,7 @@ NMOS_A_Y = 2.6
 RAIL_B = NMOS_A_Y + 6.0 + 2.5
 NMOS_B_Y = RAIL_B + 2.1
 CHANNEL_Y = NMOS_B_Y + 6.0 + 2.0
-TRACKS = ["VDD", "VQB", "IQUAD", "MID", "VSS", "Y", "X", "PG"]
+TRACKS = ["VDD", "VQB", "IQUAD", "MID", "VSS", "Y", "X", "PG", "DFOOT", "PDB"]
 track_y = {net: CHANNEL_Y + 0.5 + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
 PMOS_Y = CHANNEL_Y + len(TRACKS) * TRACK_PITCH + 2.0
 RAIL_VDD = PMOS_Y + 10.0 + 1.6
@@ -162,24 +162,15 @@ for column, net in ((-1, "LOP"), (1, "LON")):
     box("Metal4", min(rx + 0.5, drop) - 0.25, FEED_Y - 0.25, max(rx + 0.5, drop) + 0.25, FEED_Y + 0.25)
 rf_right = 2 * QUAD_X
 
-# IQUAD mirror, two NMOS rows
+# IQUAD mirror and the divider switch, two NMOS rows
 nmos_x = rf_right + 2.0
 x = nmos_x
 x = mos("n", x, NMOS_A_Y, 48, 4, 8, "Y", "IQUAD", "VSS", {"VSS": RAIL_A}) + GAP
 nmos_right = mos("n", x, NMOS_A_Y, 24, 4, 4, "IQUAD", "IQUAD", "VSS", {"VSS": RAIL_A})
 x = nmos_x
 x = mos("n", x, NMOS_B_Y, 30, 4, 5, "MID", "IQUAD", "VSS", {"VSS": RAIL_B}) + GAP
-row_b_right = mos("n", x, NMOS_B_Y, 24, 4, 4, "PG", "IQUAD", "VSS", {"VSS": RAIL_B})
-
-# XQR beside the upper row, collector and base joined outside its ring
-qx, qy = row_b_right + 5.0, NMOS_B_Y + 3.3
-place("npn13G2", {"Nx": 1}, qx, qy)
-join = qx - 3.6
-box("Metal1", join - 0.2, qy + 1.01, qx + 0.9, qy + 1.25)
-box("Metal1", join - 0.2, qy - 1.26, qx + 0.9, qy - 1.02)
-box("Metal1", join - 0.2, qy - 1.26, join + 0.2, qy + 1.25)
-pins.append(("X", join, qy + 1.13, "Metal1"))
-pins.append(("MID", qx, qy, "Metal2"))
+x = mos("n", x, NMOS_B_Y, 24, 4, 4, "PG", "IQUAD", "VSS", {"VSS": RAIL_B}) + GAP
+row_b_right = mos("n", x, NMOS_B_Y, 20, 0.45, 4, "DFOOT", "PDB", "VSS", {"VSS": RAIL_B})
 
 # VQB decoupling over the NMOS rows, tapped on its right side straight onto the tracks
 cap_x = nmos_x + 1.0
@@ -190,7 +181,7 @@ pins += [("VQB", *top, "Metal4"), ("VSS", *bottom, "Metal4")]
 DIVIDER_L, DIVIDER_B = 11.755, 11
 RES_Y = track_y[TRACKS[-1]] + 1.6
 x = 0.8
-for a, b in (("VDD", "MID"), ("MID", "VSS")):
+for a, b in (("VDD", "MID"), ("MID", "DFOOT")):
     place("rppd", {"w": "1u", "l": f"{DIVIDER_L}u", "b": str(DIVIDER_B)}, x, RES_Y)
     pins.append((a, snap(x + 0.5), RES_Y - 0.28, "Metal1"))
     pins.append((b, snap(x + DIVIDER_B * 1.18 + 0.5), RES_Y - 0.28, "Metal1"))
@@ -208,6 +199,18 @@ for d, g, s, w, l, ng in (("X", "PG", "VDD", 120, 2, 12), ("PG", "PG", "VDD", 40
     x = mos("p", x, PMOS_Y, w, l, ng, d, g, s, vdd) + GAP
     gaps.append(x - GAP / 2)
 pmos_right = x - GAP
+
+# XQR beside the upper row, collector and base joined outside its ring. The join shares the
+# replica's X spine, which keeps both of its spines clear of the Y, IQUAD and VSS spines.
+replica_left, replica_right = gaps[2] + GAP / 2, gaps[3] - GAP / 2
+join = snap(replica_left + 0.8 * (replica_right - replica_left))
+qx, qy = join + 3.6, NMOS_B_Y + 3.3
+place("npn13G2", {"Nx": 1}, qx, qy)
+box("Metal1", join - 0.2, qy + 1.01, qx + 0.9, qy + 1.25)
+box("Metal1", join - 0.2, qy - 1.26, qx + 0.9, qy - 1.02)
+box("Metal1", join - 0.2, qy - 1.26, join + 0.2, qy + 1.25)
+pins.append(("X", join, qy + 1.13, "Metal1"))
+pins.append(("MID", qx, qy, "Metal2"))
 
 right = max(pmos_right, nmos_right, qx + 3.35) + 1.0
 
@@ -232,6 +235,8 @@ reach = canvas.channel(pins, track_y, SPINE, TRACK, SPINE_CLEAR, {"VDD": vdd_loa
 # port labels on the tracks and rails
 low, high = reach["IQUAD"]
 canvas.label("IQUAD", (low + high) / 2, track_y["IQUAD"], "Metal2")
+low, high = reach["PDB"]
+canvas.label("PDB", (low + high) / 2, track_y["PDB"], "Metal2")
 canvas.label("VDD", PMOS_X + 1.0, RAIL_VDD, "Metal1")
 canvas.label("VSS", nmos_x + 1.0, RAIL_A, "Metal1")
 
