@@ -51,7 +51,7 @@ vstop stop 0 {stop*1e6}
 * At reltol 1e-4 a late IREF stopped 3 to 5 of 10 fast runs on a too-small timestep, about
 * 145 ns after IREF, where the tail current comes up ahead of the quad's base bias and drives
 * the gm_stage's transistors into saturation within 10 ns. Tighter, the step control follows
-* that edge (doc/failures.md).
+* that edge.
 .options reltol=1e-5
 .tran 10n {stop} 0 50n uic
 

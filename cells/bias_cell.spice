@@ -193,7 +193,7 @@ XC3 VCMREF VDD cap_cmim w=26u l=26u
 * threshold, below the undriven level, and at that level it draws about 2 uA at fast while
 * it still gives 14 to 39 uA with the pin low.
 * At 0.5u/20u (2 uA) PDN was the last node up in gmin stepping, so the channel met power-down
-* half-way and its first operating point failed at slow (doc/failures.md).
+* half-way and its first operating point failed at slow.
 * Two more inverters give PDI (high in power-down) and PDB.
 XMPDU PD VSS VDD VDD sg13_hv_pmos w=0.5u l=80u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ pull-up, under 1 uA
 XMPD1P PDN PD VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ narrow, sets a low threshold
@@ -217,16 +217,21 @@ XMPLP PG PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd
 XMPLR TG PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * fast-mode pin receiver
-* A weak long pull-down holds an undriven FAST in normal mode. Its first inverter has a weak
-* NMOS, so its threshold sits near VDD less the PMOS threshold, well above the 1.3 V or so at
-* which the pull-down holds the pin against 1 Mohm to mid-rail. Two more inverters give
-* FASTB, low in fast mode, with a sharp edge for the offset core's PMOS switches.
-XMFSD FAST VDD VSS VSS sg13_hv_nmos w=0.5u l=40u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ pull-down, under 1 uA
+* A weak pull-down, four 100 um gates in series, holds an undriven FAST in normal mode. With
+* FAST driven high it carries 0.41 uA at ff, 3.6 V, 105 C and 0.71 uA at ff, 3.6 V, -40 C
+* (a single 0.5u/40u gate carried 4.0 and 7.1 uA). Against 1 Mohm to mid-rail it holds the pin
+* near 1.1 to 1.5 V. The first inverter has a weak NMOS, so its threshold sits near VDD less the
+* PMOS threshold, well above that level. Two more inverters give FASTB, low in fast mode, with
+* a sharp edge for the offset core's PMOS switches.
+XMFSD1 FAST VDD FD1 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ pull-down, under 1 uA
+XMFSD2 FD1 VDD FD2 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMFSD3 FD2 VDD FD3 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMFSD4 FD3 VDD VSS VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 XMFS1P FSN FAST VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMFS1N FSN FAST VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ weak, sets a high threshold
 XMFS2P FSI FSN VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMFS2N FSI FSN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMFS3P FASTB FSI VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ drives two 21 um PMOS gates
+XMFS3P FASTB FSI VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ drives two 27 um PMOS gates
 XMFS3N FASTB FSI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * wire loads
