@@ -221,8 +221,10 @@ XMPLR TG PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd
 * FAST driven high it carries 0.41 uA at ff, 3.6 V, 105 C and 0.71 uA at ff, 3.6 V, -40 C
 * (a single 0.5u/40u gate carried 4.0 and 7.1 uA). Against 1 Mohm to mid-rail it holds the pin
 * near 1.1 to 1.5 V. The first inverter has a weak NMOS, so its threshold sits near VDD less the
-* PMOS threshold, well above that level. Two more inverters give FASTB, low in fast mode, with
-* a sharp edge for the offset core's PMOS switches.
+* PMOS threshold, well above that level. Two more inverters give FASTB, low in fast mode.
+* The last PMOS is weak so that FASTB rises in about 80 ns (10 to 90%, fast) as FAST falls. With
+* a 4u/0.5u PMOS the switches' gate edge threw 110 to 130 mV of common mode onto BBP/BBN for a
+* few nanoseconds (wake bench at fast); at 80 ns it is 7 to 9 mV.
 XMFSD1 FAST VDD FD1 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ pull-down, under 1 uA
 XMFSD2 FD1 VDD FD2 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 XMFSD3 FD2 VDD FD3 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
@@ -231,7 +233,7 @@ XMFS1P FSN FAST VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u
 XMFS1N FSN FAST VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ weak, sets a high threshold
 XMFS2P FSI FSN VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMFS2N FSI FSN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMFS3P FASTB FSI VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ drives two 27 um PMOS gates
+XMFS3P FASTB FSI VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ weak, see below
 XMFS3N FASTB FSI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * wire loads
