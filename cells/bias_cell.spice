@@ -233,7 +233,7 @@ XMFS1P FSN FAST VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u
 XMFS1N FSN FAST VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ weak, sets a high threshold
 XMFS2P FSI FSN VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMFS2N FSI FSN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMFS3P FASTB FSI VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ weak, see below
+XMFS3P FASTB FSI VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ weak, slows the rise of FASTB
 XMFS3N FASTB FSI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * wire loads
