@@ -165,7 +165,7 @@ def decks(folder, header, netlist):
         "* 1 kohm a side to a level that puts the outputs near VDD - 0.8 V with the steering current",
         "rloadp bbp vload 1k",
         "rloadn bbn vload 1k",
-        "vload vload 0 {vdd-0.92}",
+        "bload vload 0 v=v(vdd)-0.92",
         "cload bbp bbn 2p",
         "",
         "idrivep 0 bbp dc 0 ac 0.5",
@@ -219,11 +219,14 @@ def run_load(deck, folder, env):
 
 def run_servo(deck, folder, env, vdd):
     """OTA, integrator, steering pair and trim DAC figures from the servo block."""
-    with Session(deck, cwd=folder, log=Path(folder) / "servo.log", env=env) as session:
+    # Solved from a nodeset of its supply sweep, as the channel decks are: at tt, 3.3 V, 105 C the
+    # first operating point from scratch met a singular matrix in gmin stepping on the bandgap.
+    solved = nodeset.solve(deck, folder, env)
+    with Session(solved, cwd=folder, log=Path(folder) / "servo.log", env=env) as session:
         def reading(code):
             for bit in range(BITS):
                 session.command(f"alter vtrim{bit} dc={vdd if (code >> bit) & 1 else 0}")
-            session.command("op")
+            nodeset.analysis(session, "op")
             return session.print_value("v(bbp)-v(bbn)")
 
         vos = reading(MID_CODE)
@@ -237,7 +240,7 @@ def run_servo(deck, folder, env, vdd):
         for sign in (1, -1):
             session.command(f"alter idrivep dc={sign * OVERDRIVE / 2}")
             session.command(f"alter idriven dc={-sign * OVERDRIVE / 2}")
-            session.command("op")
+            nodeset.analysis(session, "op")
             steer = session.print_value("i(vsteerp)-i(vsteern)")
             swing = session.print_value("v(ota_p)-v(ota_n)")
             limits.append((abs(steer), abs(swing)))
