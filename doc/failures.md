@@ -389,3 +389,52 @@ The trim (32% of the run) is the largest share. Its cold sweeps take about 6 s e
 1.3 s at 27 C. A nodeset per held point, with an operating point in place of each sweep, read
 the same offset to 0.1 nV in a third of the time in a scratch run, but needs a reload of the
 deck at each held point; it is not built.
+
+## Power-down and fast-mode pins: pulls over 1 uA
+The PD pull-up, 0.5u/40u, drew 1.15, 1.05 and 1.20 uA at tt, slow and fast with PD driven low
+(pd bench) and 1.81 uA at ff, 3.6 V, -40 C on the device alone. At 0.5u/80u it draws 0.57,
+0.52 and 0.60 uA, and 0.91 uA at ff, 3.6 V, -40 C; the undriven pin then sits lower, and the
+undriven power-down current at fast rose from 1.62 to 2.53 uA. The FAST pull-down, 0.5u/40u,
+drew 3.93, 3.65 and 4.00 uA with FAST driven high, and 7.1 uA at ff, 3.6 V, -40 C. It is now
+four 0.5u/100u gates in series, 0.41 uA at ff, 3.6 V, 105 C and 0.71 uA at ff, 3.6 V, -40 C
+(a DC deck of the device alone at each corner).
+
+## FAST switches: 3.2% of R_f at fast
+At 21u/0.45u the switch's on-resistance was 3.19% of R_f at fast (ff and bcs passives take R_f
+to about 10 kohm). At 27u it is 1.80, 1.51 and 2.49% at tt, slow and fast and 2.69% at ss,
+wcs, 3.0 V, 105 C (fast bench).
+
+## Fast bench: a third supply sweep in one run
+The first fast bench solved FAST high, then FAST undriven, then FAST low, each through the
+supply sweep, in one ngspice run. The third sweep stopped at its 2.5 V start at tt, and at ss,
+wcs, 3.0 V, 105 C the FAST-low point, reached from the undriven one by moving the pin, fell
+into a failed transient operating point. The undriven comparison is now a run of its own
+(`.param undriven=1`): it solves FAST low through the supply sweep, then sweeps the pin's level
+to mid-rail and loads the last point as a nodeset. It read 3.7e-5 and 1.1e-4 % at tt and at
+ss, wcs, 3.0 V, 105 C.
+
+## Leaving fast mode kicked the outputs' common mode by 120 mV
+In the wake bench at fast, the output common mode left its 30 mV band for a few nanoseconds
+as FAST fell (108.6 to 129.7 mV, 10 samples), so the wake-up time read 5.005 us, the moment
+FAST fell, on every part. The last inverter of the FAST receiver (4u/0.5u PMOS) switched the
+two 27 um PMOS gates in a few nanoseconds, and their gate charge reached BBP and BBN, whose
+common mode has only its wire and device capacitance. With a 0.5u/10u PMOS FASTB rises in
+80 ns (10 to 90%, fast) and the kick is 7.0 to 8.6 mV; the wake-up then reads 2.49 and 2.76 us
+(two samples) and the release step 0.013 to 0.015 mV.
+
+## Model: the fast high-pass corner 9 to 10% low
+The model's one-pole OTA adds 1/(2 pi f_unity), about 14 ns, to the integrator's time
+constant: 0.7% of R_in C_int, but 11% of the fast-mode constant. The transistors show no such
+delay (the integrator's capacitance reads 7.511 pF at 10 kHz in both modes, and the corner
+rises 17.2 times, the resistance ratio), so the OTA's phase lag comes from a higher pole. The
+model reads the fast corner 9.1% low at tt on the schematics and 10.2% low with the drawn
+blocks extracted (model bench), inside the 15% row. A two-pole OTA model would remove it but
+would move the normal-mode figures; it is not built.
+
+## Model parameters at 105 C: a singular matrix
+`make model-check` failed after the mode pins were added: at tt, 3.3 V, 105 C the servo deck's
+first operating point printed "singular matrix" on a bandgap transistor during gmin stepping,
+which the parameter reader treats as a failure (a batch run of the same deck converged). The
+servo deck is now solved from a nodeset of its supply sweep, as the channel decks are, and its
+load level follows the supply. The parameters at 105 C then read directly, and the model bench
+at tt read 0.65% and 10.2% (normal and fast corners, drawn blocks extracted).
