@@ -291,3 +291,75 @@ are from `signoff sim` with the three blocks extracted unless a row says otherwi
        quad steers to the side each LO state selects, held at 90% by the row quad_steering:
        99.7 to 99.8% drawn correctly, 2.8 to 4.5% with the fault, in 5 to 9 s a run.
      - Planted fault switch_quad_base_on_wrong_lo (row quad_steering).
+
+Review of the modes
+-------------------
+
+The plan's review of the power-down and fast-settle modes (DR12, DR14 to DR16) and the
+failures met while building them. Figures are from `signoff sim signoff/channel.toml` with the
+three drawn blocks extracted, at fast unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R26 (DR12)
+     - high
+     - Waking from power-down releases every bias line in one step at full supply, the
+       late-IREF start-up case, which stopped 3 to 5 of 10 runs at fast on "timestep too
+       small" after a NaN in an npn13G2's thermal node. A binding wake-up row that cannot run
+       fails CI.
+     - The wake-up at fast on 10 samples stopped 6 of 10 runs, 110 ns after PD fell. There
+       the tail current comes up ahead of the quad's base bias and saturates the gm_stage's
+       transistors within 10 ns. With self-heating off on all 90 npn13G2 the run still
+       stopped, on the gm_stage, so the thermal node's NaN follows the stop and does not
+       cause it. The same runs finish at reltol 1e-5, or with a 2 ns largest step at 1e-4,
+       with the same settling to 0.015 us, so the stop is the step control's. The start-up
+       and wake-up benches run at reltol 1e-5: 20 of 20 late-IREF runs and 10 of 10 wake-ups
+       at fast finished on the schematics (design failures, "startup bench: late IREF at fast
+       stops on a timestep error").
+     - wake bench, row wake_up at tt, slow and fast, 10 samples; startup bench, stretch row
+       bias_startup_late_iref (prints a figure at every corner).
+   * - R27 (DR14)
+     - medium
+     - The fixture feeds IREF from the supply node, so a power-down bench on it reads IREF's
+       50 uA through the reference diode.
+     - The pd bench feeds the channel's VDD pin through a 0 V sense source of its own, with
+       IREF applied from the supply node and not counted. PD rises at 1 us in a transient
+       from the normal operating point; the current is averaged from 16 to 21 us.
+     - pd bench, row pd_current (0.22 uA).
+   * - R28 (DR15)
+     - medium
+     - A floating CMOS pin near mid-rail draws tens of microamperes through its inverter and
+       half-asserts every switch behind it.
+     - A weak pull on each pin, under 1 uA at every corner: PD a 0.5u/80u PMOS to VDD, FAST
+       four 0.5u/100u NMOS in series to VSS. The PD receiver's first inverter has a narrow
+       PMOS (0.5u/2u), so its threshold sits below the undriven level (1.97 to 2.30 V); the
+       FAST receiver's has a weak NMOS, so its threshold sits above the undriven level (1.1
+       to 1.5 V). The narrow PMOS is not weaker still, because at 0.5u/20u the channel met
+       power-down half-way through gmin stepping and lost its first operating point at slow.
+     - pd bench, row pd_undriven (2.53 uA); fast bench, row fast_undriven (under 1e-4 %).
+   * - R29 (DR16)
+     - medium
+     - With R_f = R_in/15 the plan's estimate of the OTA's 14 ns delay left the 20 mV step at
+       1.49 us against 1.5 us at the slowest crossing.
+     - R_f is R_in/17 (16.48 kohm rhigh) through a 27u/0.45u PMOS at the BBP/BBN end, whose
+       on-resistance is 2.5% of R_f at fast and 2.7% at ss, wcs, 3.0 V, 105 C (21u gave 3.2%
+       at fast). The transistors show no 14 ns delay, so the corner rises 17.2 times: 475 kHz
+       at fast, 351 kHz at ss, wcs, 3.0 V, 105 C, and the step settles in 1.01 and 1.31 us.
+     - fast bench, rows fast_hp_corner, pm_offset_fast (87.3 deg), fast_settle; make
+       crossings; model bench, row model_fast_hp_corner.
+   * - R30
+     - medium
+     - Leaving fast mode switched the two R_f gates in a few nanoseconds and threw 110 to
+       130 mV of common mode onto BBP and BBN, so every wake-up read the moment FAST fell
+       (5.005 us).
+     - The FAST receiver's last PMOS is 0.5u/10u: FASTB rises in 80 ns and the kick is 7 to
+       9 mV. The release step stays at 0.015 mV.
+     - wake bench (cm_after_fast_mv printed); fast bench, row fast_release_step, 10 samples;
+       planted fault fast_switch_gate_wrong_side (row fast_hp_corner).
