@@ -35,6 +35,13 @@ RECORDS = {  # make target: its files in doc/, the first one linked
     "mismatch": ["mismatch.md", "mismatch.csv", "mismatch.png"],
     "model-check": ["model_check.md", "model_sweep.csv", "model_settle.csv"],
 }
+MODE_PINS = [  # pin, low, high, undriven
+    ["PD", "operation", "power-down: every bias line off, IREF may stay applied", "power-down (pull-up under 1 uA)"],
+    ["FAST", "normal offset loop (30 kHz high-pass corner)", "fast settling (R_f joins each R_in, about 17 times the corner)",
+     "normal (pull-down under 1 uA)"],
+]
+MODE_ROWS = ["pd_current", "pd_undriven", "fast_hp_corner", "pm_offset_fast", "fast_settle", "fast_release_step",
+             "fast_undriven", "wake_up", "model_fast_hp_corner", "model_wake_settle"]
 GAIN_HEADER = "| Corner | Schematic (dB) | Extracted (dB) | Layout cost (dB) | With wire resistance (dB) |"
 
 
@@ -296,6 +303,7 @@ def table(header, lines):
 
 def document(data):
     runs = {name: f"{run['command']} {run['stamp']}" for name, run in data["runs"].items()}
+    modes = sorted((line for line in data["rows"] if line[0] in MODE_ROWS), key=lambda line: MODE_ROWS.index(line[0]))
     curves = [  # heading, picture, words
         ("Baseband response", "datasheet_response.png", "The flat bench drives a differential test current into BBP and "
          f"BBN in place of the quad's, loop closed. Tagged {data['views']['flat']}, from {runs['channel']}."),
@@ -319,6 +327,12 @@ def document(data):
         "The worst figure of each row over its corners and samples, and where it was found; a row with no limit gives its",
         "largest.", "", table(["Row", "Limit", "Figure", "Unit", "Where", "View", "Status", "Run"], data["rows"]), "",
         "Figures of the drawn blocks' layouts:", "", table(["Figure", "Value", "Run"], data["figures"]), "",
+        "## Pins and modes", "",
+        "Both mode pins are static CMOS inputs, 0 or VDD, like the trim bits. The host holds FAST high for 5 us after PD",
+        "falls, then lowers it; the trim code is the same in both modes.", "",
+        table(["Pin", "Low", "High", "Undriven"], MODE_PINS), "",
+        *([table(["Row", "Limit", "Figure", "Unit", "Where", "View", "Status", "Run"], modes)] if modes
+          else ["The sign-off runs hold no mode rows."]), "",
         "## Conversion gain on the schematic and extracted", "", f"By {runs['gain-views']}:", "", data["gain"], "",
         "## Records", "", *[f"- [{paths[0]}]({paths[0]}), by {runs[target]}" for target, paths in RECORDS.items()], "",
         "## Curves", "",

@@ -278,3 +278,16 @@ layout = "build/gds/switch_quad.gds"
     text = made(root)
     assert text.count("![switch_quad layout](switch_quad_layout.png)") == 1
     assert "bias_cell_layout" not in text
+
+
+def test_pins_and_modes_are_tabled_with_their_rows(root):
+    text = made(root)
+    assert "| PD | operation |" in text
+    assert "The sign-off runs hold no mode rows." in text
+    edit(root, "signoff/channel.toml", "[[spec]]\n", '[[spec]]\nname = "pd_current"\nfigure = "pd.idd_ua"\nmax = 5\nunit = "uA"\n\n[[spec]]\n')
+    edit(root, "build/signoff/channel/spec/values.csv", "bb_flatness,tt,", "pd_current,fast,0.22,uA,layout\nbb_flatness,tt,")
+    edit(root, "build/signoff/channel/report.json", '"spec.vbc_max": 0.31', '"spec.vbc_max": 0.31,\n  "spec.pd_current": 0.22')
+    text = made(root)
+    assert "The sign-off runs hold no mode rows." not in text
+    modes = text.split("## Pins and modes")[1].split("## Conversion gain")[0]
+    assert "| pd_current | at most 5 | 0.22 | uA | fast | extracted | met | channel |" in modes
