@@ -4,6 +4,8 @@ dufel-servo is a hard macro on IHP SG13G2: one 5 GHz WLAN direct-conversion chan
 baseband DC offset is nulled by a differential-mode integrator loop around the mixer loads.
 The loop's own residue, the OTA's input offset, is removed once in production by a 5-bit
 trim code at 27 C and 3.3 V, and the code is then held over 3.0 to 3.6 V and -40 to 105 C.
+Two mode pins power the channel down (PD) and raise the loop's high-pass corner about 17 times
+for fast settling after wake-up or a gain step (FAST).
 
 ```
             RFP/RFN              LOP/LON
@@ -120,6 +122,8 @@ with and without this step agree to every printed digit (doc/failures.md).
 extracted core alone). The integrator OTA, its common-mode feedback and the steering pair. The
 input pair is split into four quarters in an ABBA row, and the loads, Miller networks, steering
 pair, R_in and C_int are matched pairs side by side. The capacitors lie over the device rows.
+The fast-mode resistors R_f and their two PMOS switches sit at the right end of the PMOS row,
+with FASTB on the track farthest from INP and INN.
 
 ![offset core layout](doc/offset_core_layout.png)
 
@@ -137,7 +141,7 @@ emitter path that the extraction leaves out.
 
 ![gm_stage layout](doc/gm_stage_layout.png)
 
-**Switching quad** (105.3 x 43.6 um; signoff/switch_quad.toml, bench quad). Q1 Q2 over Q4 Q3 as a
+**Switching quad** (105.78 x 45.38 um; signoff/switch_quad.toml, bench quad). Q1 Q2 over Q4 Q3 as a
 cross-coupled quad, the two rhigh loads side by side, the LO lines to the bases of equal length
 from the centre line, CP, CN, BBP and BBN short and equal on both sides, the LO feeds and their
 decoupling mirrored about the quad. The quad bench also prints the conversion gain through the
@@ -145,7 +149,8 @@ drawn quad, held at the specification's 20 dB by a row of the project's own (qua
 steer bench holds the LO static in each state and reads how much of a differential change in
 the emitter currents the drawn quad steers to the selected side, held at 90% by the row
 quad_steering, which catches a quad that stops commutating in a short DC run. X and MID are
-labelled so that the benches can probe them on a copy with a layout fault.
+labelled so that the benches can probe them on a copy with a layout fault. The mid-span
+divider's power-down switch (XMDS, gate PDB) sits in the upper NMOS row beside the mirror.
 
 ![switch_quad layout](doc/switch_quad_layout.png)
 
@@ -174,6 +179,13 @@ mixer offset with the integrator wound up to either output limit, timed to 1 mV.
 model-check` runs both at tt and compares the model's offset against code with make sweep's
 part at three temperatures (doc/model_check.md).
 
+FAST is a second input conductance of the model, V(fast)/r_fast beside 1/r_in, so a FAST edge
+can fall in the middle of a transient. The servo block run reads r_fast (R_f with its switch)
+with FAST high, and the model bench compares the fast high-pass corner with the transistors'
+(FAST high, the band read at 5 MHz). The settle bench also times a wake-up: the power-up start
+with FAST high for 5 us. The model's one-pole OTA adds about 14 ns to the integrator's time
+constant, which the transistors do not show, so the model reads the fast corner about 10% low.
+
 ## Ports
 
 | Port | Direction | Level |
@@ -184,6 +196,26 @@ part at three temperatures (doc/model_check.md).
 | BBP, BBN | out | baseband, common mode VDD - 0.8 V, for a 2 pF differential load |
 | IREF | in | 50 uA sunk into the channel, constant over temperature |
 | TRIM0 to TRIM4 | in | static CMOS levels, 0 or VDD; TRIM4 is the MSB, code 16 (10000) applies no correction, and the output offset rises by about 0.625 mV a code |
+| PD | in | static CMOS, 0 or VDD. High powers the channel down; an on-chip pull-up under 1 uA holds an undriven pin there |
+| FAST | in | static CMOS, 0 or VDD. High selects the fast-settling loop; an on-chip pull-down under 1 uA holds an undriven pin in normal mode |
+
+## Modes
+
+Both mode pins are received in the bias cell, each by a weak pull and three inverters.
+
+In power-down (PD high) the bias cell pulls its NMOS bias lines (IGM, IQUAD, IOTA, ICM, ITAIL)
+and both amplifier outputs to VSS and its PMOS gate lines to VDD, and cuts its IREF copy at the
+source. Every block takes its current from those lines, so only the quad's mid-span divider
+needs a switch of its own. IREF may stay applied; it then flows through the reference diode to
+VSS. PD falling starts the bias cell as a power-up does, and the integrator, which lost its
+state, is settled in fast mode: the host holds FAST high for 5 us after PD falls, then lowers
+it.
+
+In fast mode (FAST high) a 16.5 kohm rhigh R_f, about R_in/17, joins each 280 kohm R_in through
+a 27u/0.45u PMOS switch at the BBP/BBN end. R_in drops out at DC, so the suppression, the
+residual after trim and the trim code do not change with FAST. The high-pass corner rises from
+30 kHz to about 470 kHz. FASTB rises in about 80 ns as FAST falls, so leaving fast mode moves
+the outputs' common mode by under 10 mV.
 
 ## Use
 
