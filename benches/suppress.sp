@@ -7,7 +7,7 @@ xdut vdd 0 rfp rfn lop lon bbp bbn iref trim0 trim1 trim2 trim3 trim4 pd fast ch
 
 * loop open: the steering drains go to a bench level in place of the loads
 iref_open vdd iref_open 50u
-xopen vdd 0 rfp rfn lop lon bbp_open bbn_open iref_open trim0 trim1 trim2 trim3 trim4
+xopen vdd 0 rfp rfn lop lon bbp_open bbn_open iref_open trim0 trim1 trim2 trim3 trim4 pd fast
 + steer_p steer_n bbp_open bbn_open ota_p ota_n ota_p ota_n cmfb cmfb tail tail gap gap channel_open
 vsteer_p vdd steer_p 0.8
 vsteer_n vdd steer_n 0.8
