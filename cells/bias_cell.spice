@@ -192,13 +192,15 @@ XC3 VCMREF VDD cap_cmim w=26u l=26u
 * 1.2 and 1.8 uA. The first inverter's narrow PMOS sets its threshold near the NMOS
 * threshold, below the undriven level, and at that level it draws about 2 uA at fast while
 * it still gives 14 to 39 uA with the pin low.
-* At 0.5u/20u (2 uA) PDN was the last node up in gmin stepping, so the channel met power-down
-* half-way and its first operating point failed at slow.
-* Two more inverters give PDI (high in power-down) and PDB.
+* Two more inverters give PDI (high in power-down) and PDB. Gmin stepping lifts the strongest
+* pull-ups first, so PDI's PMOS is weaker than PDN's: PDN then rises first and PDI stays low.
+* The other way round (PDN's PMOS at 0.5u/20u, then PDI's at 2u/0.5u), the channel sat in
+* power-down half-way through gmin stepping, with its bandgap at zero current, and operating
+* points failed at slow and at three corner crossings.
 XMPDU PD VSS VDD VDD sg13_hv_pmos w=0.5u l=80u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ pull-up, under 1 uA
 XMPD1P PDN PD VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ narrow, sets a low threshold
 XMPD1N PDN PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMPD2P PDI PDN VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ drives the seven NMOS pulls
+XMPD2P PDI PDN VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ weaker than XMPD1P
 XMPD2N PDI PDN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMPD3P PDB PDI VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ drives the PMOS pulls, the cut switch and the quad's divider switch
 XMPD3N PDB PDI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u

@@ -19,7 +19,7 @@ CWRS RS VSS 5f $ wire
 * I(XMR1) - I(XMR2) = gm Vd, about 2.6 uA, left over for the XMPC diode
 XMPA RD2 RD2 VDD VDD sg13_hv_pmos w=10u l=5u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u $ 50 um2 at 0.35 V overdrive, copy error about 0.5%
 XMPB RD1 RD2 VDD VDD sg13_hv_pmos w=10u l=5u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-XMPC0 RD1 RD1 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ long units for matching, ten here and one in XMPD
+XMPC0 RD1 RD1 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ long units for matching, ten here and six in XMPD0 to XMPD5
 XMPC1 RD1 RD1 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMPC2 RD1 RD1 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMPC3 RD1 RD1 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
@@ -29,11 +29,20 @@ XMPC6 RD1 RD1 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd
 XMPC7 RD1 RD1 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMPC8 RD1 RD1 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMPC9 RD1 RD1 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMPD VUNIT RD1 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ gm Vd / 10
+XMPD0 VUNIT RD1 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ gm Vd / 10 each
+XMPD1 VUNIT RD1 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMPD2 VUNIT RD1 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMPD3 VUNIT RD1 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMPD4 VUNIT RD1 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMPD5 VUNIT RD1 VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 CWRD1 RD1 VSS 8f $ wire
 CWRD2 RD2 VSS 5f $ wire
 
-* unit bias, four units as a diode, so each unit carries gm Vd / 40
+* unit bias, 24 units as a diode, so each unit carries gm Vd / 40
+* The 31 switched units' gates hang on VUNIT, so it settles at about C / gm of the diode. With
+* one XMPD and four diode units it was still 50 mV short 30 us after a wake-up at slow, and the
+* drifting trim current left the output offset 1.3 mV off for 10 us after FAST fell (wake
+* bench); six times the current and the diode settle it within about 7 us.
 * XMCL holds VUNIT below RS + Vt (about 2 V) while the operating point is solved. Without
 * it VUNIT can swing to VDD there, every unit then pulls DACP and DACN down, and some
 * channel operating points failed to converge. In operation it carries under 1e-7 of the
@@ -42,6 +51,26 @@ XMND0 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.
 XMND1 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 XMND2 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 XMND3 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND4 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND5 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND6 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND7 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND8 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND9 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND10 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND11 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND12 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND13 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND14 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND15 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND16 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND17 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND18 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND19 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND20 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND21 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND22 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMND23 VUNIT VUNIT VSS VSS sg13_hv_nmos w=0.5u l=63u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 XMCL VUNIT VUNIT RS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ small, so its leakage stays negligible at 105 C
 CWVU VUNIT VSS 20f $ wire, runs along the units
 

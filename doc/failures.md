@@ -153,6 +153,32 @@ keeps it at 0.7 uA at most. idd then converged at all three corners on the schem
 (4.2201, 3.3821 and 5.7084 mA at tt, slow and fast, `signoff sim signoff/channel.toml idd
 --schematic`).
 
+The first `make crossings` with the modes then lost operating points at three crossings: idd
+and flat at ss, wcs, 3.0 V, 105 C and loops at ss, bcs, 3.6 V, -40 C, each in the reloaded
+deck's gmin stepping on the bandgap. PDI's pull-up (2u/0.5u) was still stronger than PDN's,
+so gmin stepping lifted PDI first and the channel again passed through power-down. With PDI's
+PMOS at 0.5u/10u, weaker than PDN's, all three converged (4.4347 mA, 0.2101 dB, offset loop
+89.81 deg). Leaving the npn13G2 thermal nodes out of the reload's nodeset also made idd converge
+there, but any other small change in the bias cell did as well, so that was not kept.
+
+## Supply sweep: a 50 mV step lost at ff, bcs, 3.0 V, 105 C
+The suppress bench's two channels lost the sweep's step from 2.75 to 2.8 V at that crossing
+(Newton, then every homotopy, failed on the bandgap), where 10 mV steps reached 3.0 V with no
+jump in any node. itl2 = 200 did not help. At 25 mV it passed, with the suppression and range
+of 10 mV steps to 1e-8 (82.2611 and 82.0601 dB, 139 and 146 CPU-seconds), and benches/
+solve.ngspice now steps 25 mV. The trim's and the model's sweeps keep 50 mV.
+
+## Wake-up: the trim DAC's bias settled in 30 us
+At slow, one part of two in the wake bench read 15.6 us against 10 us: 10 us after FAST fell
+its output offset drifted from -0.08 to -1.41 mV and back. With every npn13G2's self-heating
+off the trace was the same. A dump of every node showed the trim DAC's VUNIT at 0.61 V 4 us
+after PD fell, 1.05 V at 10 us and 1.17 V at 30 us, against 1.22 V settled: one XMPD (about
+0.26 uA) charged the 35 long unit gates through a four-unit diode, so the DAC's correction
+current was still rising when FAST fell. With six XMPD units and 24 diode units each unit
+still carries gm Vd / 40 (LSB 0.62896 mV against 0.62888 mV, model bench at tt), and the wake
+bench read 1.72 to 3.11 us at tt, slow and fast on 10 parts each, with the offset within
+0.19 mV of its final value after FAST fell.
+
 ## bias_cell: VCMREF mismatch at fast against the start-up band
 In the sign-off run, sample 6 of 10 at fast settled with the outputs 33 mV below VDD - 0.8 V on
 both ramps, outside the 30 mV band of row bias_startup, although its start-up completed in under
