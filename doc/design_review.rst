@@ -363,3 +363,20 @@ three drawn blocks extracted, at fast unless a row says otherwise.
        9 mV. The release step stays at 0.015 mV.
      - wake bench (cm_after_fast_mv printed); fast bench, row fast_release_step, 10 samples;
        planted fault fast_switch_gate_wrong_side (row fast_hp_corner).
+   * - R31
+     - high
+     - Gmin stepping lifts the strongest pull-ups first. With PDI's pull-up stronger than
+       PDN's, the channel passed through power-down half-way through the homotopy, with its
+       bandgap at zero current, and operating points failed at slow and at three crossings.
+     - PDN's PMOS is 0.5u/2u and PDI's 0.5u/10u, so PDN rises first and PDI stays low. The
+       supply sweep steps 25 mV, since the suppress bench's two channels lost a 50 mV step at
+       ff, bcs, 3.0 V, 105 C.
+     - every channel bench at tt, slow and fast; make crossings.
+   * - R32
+     - high
+     - After a wake-up at slow one part's output offset left its 1 mV band for 10 us after
+       FAST fell (15.6 us against 10 us): the trim DAC's unit bias VUNIT, one XMPD charging 35
+       long unit gates, was still 50 mV short 30 us after PD fell.
+     - Six XMPD units into a 24-unit diode, the same current a unit; the LSB reads 0.62896
+       against 0.62888 mV. The wake-up then reads 1.72 to 3.11 us on 10 parts at each corner.
+     - wake bench, row wake_up; trim bench (rows residual_offset, residual_offset_typ).

@@ -113,7 +113,7 @@ gain-views`.
 With the RF core extracted, ngspice's homotopies lose the channel's operating point at fast (a
 fold in gmin stepping where the gm_stage turns on, then NaN from the npn13G2 thermal nodes). Every
 channel deck therefore sources benches/solve.ngspice before its first analysis. It sweeps the
-supply up from 2.5 V in 50 mV steps, each step starting from the last one's solution, and loads
+supply up from 2.5 V in 25 mV steps, each step starting from the last one's solution, and loads
 the deck again with a nodeset of every node at the sweep's last point, so that the deck's own
 analyses converge from there. At tt and slow, where gmin stepping still converges, the figures
 with and without this step agree to every printed digit (doc/failures.md).
