@@ -48,14 +48,19 @@ cload bbp bbn 2p
 vsettle_from settle_from 0 {settle_from*1e6}
 vstop stop 0 {stop*1e6}
 
-* At reltol 1e-4 a late IREF stopped 3 to 5 of 10 fast runs on a too-small timestep, about
-* 145 ns after IREF, where the tail current comes up ahead of the quad's base bias and drives
-* the gm_stage's transistors into saturation within 10 ns. Tighter, the step control follows
-* that edge.
-.options reltol=1e-5
+vlate late 0 {iref_delay > 0 ? 1 : 0}
+
 .tran 10n {stop} 0 50n uic
 
 .control
+* At reltol 1e-4 a late IREF stopped 3 to 5 of 10 fast runs on a too-small timestep, about
+* 145 ns after IREF, where the tail current comes up ahead of the quad's base bias and drives
+* the gm_stage's transistors into saturation within 10 ns. Tighter, the step control follows
+* that edge. Ramps with IREF present stay at the deck's tolerance, at half the time.
+let late_iref = @vlate[dc]
+if late_iref > 0.5
+  option reltol=1e-5
+end
 save bbp bbn vdd iref settle_from stop vsense#branch @n.xmout.nsg13_hv_pmos[ids]
 + @n.xdut.xcore.xbias.xmp18.nsg13_hv_pmos[ids]
 + @q.xdut.xcore.xbias.xqa1.qnpn13g2[ic] @q.xdut.xcore.xbias.xqa2.qnpn13g2[ic] @q.xdut.xcore.xbias.xqa3.qnpn13g2[ic] @q.xdut.xcore.xbias.xqa4.qnpn13g2[ic]

@@ -1,6 +1,6 @@
 dufel-servo wake-up from power-down in fast mode, LO static
 .include cells/channel.spice
-.param ramp=1u pd_fall=10u fast_hold=5u window=30u code=16 lo_dc=0.3
+.param ramp=1u pd_fall=4u fast_hold=5u window=30u code=16 lo_dc=0.3
 .param fast_fall={pd_fall+fast_hold}
 .param stop={pd_fall+window}
 
