@@ -26,8 +26,9 @@ for fast settling after wake-up or a gain step (FAST).
 
 ## Results
 
-The channel figures below are from the clean-clone CI run of commit db90b92 (2026-12-23, `bash
-.ci/run` with an empty HOME on 8 cores), in which every configuration ended SIGNOFF PASS.
+The channel figures below are from the clean-clone CI run of commit 748ed8a (2026-12-24, `bash
+.ci/run` with an empty HOME on 8 cores), in which every configuration ended SIGNOFF PASS, with
+PD and FAST low on every specification row.
 Every channel bench simulates the offset core, the gm_stage and the switching quad extracted
 from their layouts with wire capacitance, and the bias cell, common-mode loop and trim DAC on
 their schematics (signoff tags such figures schematic). The corners are tt (3.3 V, 27 C), slow
@@ -36,27 +37,27 @@ fixed-seed samples a corner. The model and settle rows are figures of the Verilo
 
 | Row | Limit | Figure | Bench, view |
 |---|---|---|---|
-| residual offset after trim, code held over supply and temperature | at most 2 mV | 0.332 mV (fast, sample 8; 30 parts) | trim, extracted blocks |
-| same, typical process alone | at most 2 mV | 0.328 mV (10 parts) | trim, extracted blocks |
-| offset before trim, printed | none | up to 0.91 mV | trim, extracted blocks |
+| residual offset after trim, code held over supply and temperature | at most 2 mV | 0.329 mV (slow, sample 4; 30 parts) | trim, extracted blocks |
+| same, typical process alone | at most 2 mV | 0.276 mV (10 parts) | trim, extracted blocks |
+| offset before trim, printed | none | up to 1.51 mV | trim, extracted blocks |
 | suppression of a 20 mV load-mismatch offset | at least 40 dB | 82.4 dB (fast) | suppress, extracted blocks |
 | suppression of +50 and -50 mV, the smaller | at least 40 dB | 82.2 dB (fast) | suppress, extracted blocks |
-| conversion gain, 5.25 GHz to 10 MHz, 2 pF, extracted RF core | at least 20 dB | 24.94, 27.37 and 22.05 dB (tt, slow, fast) | gain, extracted blocks |
+| conversion gain, 5.25 GHz to 10 MHz, 2 pF, extracted RF core | at least 20 dB | 24.94, 27.36 and 22.05 dB (tt, slow, fast) | gain, extracted blocks |
 | same, RF core on its schematic (record) | none | 25.14, 27.56 and 22.25 dB (tt, slow, fast) | make gain-views at e26c06f |
 | baseband flatness, 312.5 kHz against 10 MHz | at most 1 dB | 0.43 dB (slow) | flat, extracted blocks |
 | largest npn13G2 collector-emitter at 3.6 V | at most 1.5 V | 1.33 V (fast) | vce, extracted blocks |
 | largest npn13G2 base-collector forward voltage, own supply (printed) | none | 0.55 V (slow, 3.0 V) | vce, extracted blocks |
 | phase margin, offset loop | at least 55 deg | 89.8 deg (slow) | loops, extracted blocks |
-| phase margin, mixer common-mode loop | at least 45 deg | 64.7 deg (slow) | loops, extracted blocks |
-| phase margin, OTA common-mode feedback | at least 45 deg | 60.2 deg (fast) | loops, extracted blocks |
-| phase margin, OTA common-mode feedback, core alone | at least 45 deg | 59.9 deg (fast) | core, extracted (signoff/core.toml) |
-| phase margin, integrator loop | at least 45 deg | 62.1 deg (fast) | loops, extracted blocks |
+| phase margin, mixer common-mode loop | at least 45 deg | 64.0 deg (slow) | loops, extracted blocks |
+| phase margin, OTA common-mode feedback | at least 45 deg | 60.0 deg (fast) | loops, extracted blocks |
+| phase margin, OTA common-mode feedback, core alone | at least 45 deg | 59.7 deg (fast) | core, extracted (signoff/core.toml) |
+| phase margin, integrator loop | at least 45 deg | 61.3 deg (fast) | loops, extracted blocks |
 | phase margin, bias tail amplifier | at least 45 deg | 86.5 deg (slow) | loops, extracted blocks |
 | phase margin, bias bandgap amplifier | at least 45 deg | 64.1 deg (slow) | loops, extracted blocks |
-| start-up on 1 and 100 us ramps, 10 parts a corner | at most 10 us | 1.54 us (slow, sample 3); outputs within 18.6 mV of VDD - 0.8 V | startup, extracted blocks |
-| start-up with IREF 10 us after VDD (stretch) | none | up to 2.02 us; 4 of 10 fast runs stop with a timestep error, so the row prints no figure | startup, extracted blocks |
+| start-up on 1 and 100 us ramps, 10 parts a corner | at most 10 us | 1.56 us (slow, sample 9); outputs within 16.1 mV of VDD - 0.8 V | startup, extracted blocks |
+| start-up with IREF 10 us after VDD (stretch) | none | up to 2.07 us (fast, sample 10); all 30 runs finish at reltol 1e-5 | startup, extracted blocks |
 | supply current at typical, 3.3 V | at most 6 mA | 4.22 mA | idd, extracted blocks |
-| model high-pass corner against transistors, tt | within 15% | 0.57% | model, the model against the extracted channel |
+| model high-pass corner against transistors, tt | within 15% | 0.65% | model, the model against the extracted channel |
 | LO leakage offset (stretch, printed) | none | 2.96 mV at tt | leak, extracted blocks |
 | loop noise penalty at 1 MHz (stretch) | at most 0.5 dB | 0.32 dB (slow), a .noise estimate | noise, extracted blocks |
 | power-up settling to 1 mV, on the model (stretch) | at most 50 us | 40.0 us (slow); 49.5 us at ss, wcs, 3.0 V, 105 C in the crossings | settle, model |
@@ -65,6 +66,21 @@ fixed-seed samples a corner. The model and settle rows are figures of the Verilo
 | switch_quad: largest Vce at 3.6 V | at most 1.5 V | 1.33 V (fast) | quad, extracted (signoff/switch_quad.toml) |
 | switch_quad: conversion gain at 3.6 V | at least 20 dB | 22.21 dB (fast) | quad, extracted (signoff/switch_quad.toml) |
 | switch_quad: share of the emitter current steered, static LO | at least 90% | 99.71% (fast) | steer, extracted (signoff/switch_quad.toml) |
+
+Rows of the modes, from the same run (signoff/channel.toml, the project's own rows):
+
+| Row | Limit | Figure | Bench, view |
+|---|---|---|---|
+| supply current, PD high, IREF applied and not counted | at most 5 uA | 0.061 uA (fast) | pd, extracted blocks |
+| same, PD undriven (1 Mohm to mid-rail) | at most 5 uA | 2.48 uA (fast) | pd, extracted blocks |
+| high-pass corner, FAST high | 330 to 900 kHz | 475 to 496 kHz (fast, tt) | fast, extracted blocks |
+| phase margin, offset loop, FAST high | at least 55 deg | 87.0 deg (slow) | fast, extracted blocks |
+| 20 mV offset step settled to 1 mV, FAST high | at most 1.5 us | 1.01 us (fast) | fast, extracted blocks |
+| offset step when FAST falls, 10 parts a corner | at most 0.5 mV | 0.041 mV (slow, sample 6) | fast, extracted blocks |
+| high-pass corner, FAST undriven, against FAST low | at most 10% | 8e-5 % (fast) | fast, extracted blocks |
+| wake-up, PD falls with FAST high for 5 us, 10 parts a corner | at most 10 us | 3.10 us (slow, sample 2) | wake, extracted blocks |
+| model fast high-pass corner against transistors, tt | within 15% | 10.2% | model, the model against the extracted channel |
+| wake-up on the model (stretch) | at most 10 us | 2.74 us (fast) | settle, model |
 
 The LO leakage offset read 2.03 mV at tt before the RF core was drawn (752ee8e) and 0.69 mV in
 the CI run of fae4875, where the RF core's schematics had lost their wire-load capacitors
@@ -79,16 +95,18 @@ The OTA's open-loop DC gain is printed by the loops bench (ota_gain_db) and the 
 saturation margin by the suppress bench at every corner (cm_margin_v). The vce bench also prints
 the 2 f_LO common-mode ripple at the outputs, the LO pins and CP/CN. A .noise figure from this kit
 is an estimate, since the kit's rhigh and sg13_hv noise models are known to be weak. Every row
-of the specification is built and met, so signoff/pending, which `make test` prints before the
-runs and which would list a row not met with its reason, is empty. The stretch case with IREF
-arriving 10 us after VDD prints no figure, because 4 of its 10 runs at fast stop on an ngspice
-timestep error (doc/failures.md).
+of the specification is built and met. signoff/pending, which `make test` prints before the
+runs, holds only the CI run time, which is over its target. The case with IREF arriving 10 us
+after VDD, and the wake-up, run at reltol 1e-5: at 1e-4 ngspice's step control lost the
+saturation edge of the gm_stage as the tail current arrived ahead of the quad's base bias, and
+3 to 6 of 10 runs at fast stopped (doc/failures.md). The pd bench reads the whole channel at its
+VDD pin; it cannot split the current by block, since the blocks share the channel's VDD net.
 
 Records made outside CI, each by its make target and committed with its generator:
 
 | Record | Target | Result |
 |---|---|---|
-| every bench at eight corner crossings (doc/crossings.md) | `make crossings` | all three drawn blocks extracted, every row met: largest Vce 1.390 V (ss, wcs, 3.0 V, 105 C, run at 3.6 V), smallest gain 21.99 dB and smallest suppression 82.06 dB (ff, bcs, 3.0 V, 105 C), power-up settling on the model 49.5 us (ss, wcs, 3.0 V, 105 C); made at 6bdd3dc to bc1a763 (the vce bench ran with KLU at six crossings, which gives Sparse 1.3's figures to the printed digit), 4.7 CPU-hours and 54 minutes on 8 cores |
+| every bench at eight corner crossings (doc/crossings.md) | `make crossings` | made before the modes were added and not run again since (the script now also runs the pd, fast and wake benches); all three drawn blocks extracted, every row met: largest Vce 1.390 V (ss, wcs, 3.0 V, 105 C, run at 3.6 V), smallest gain 21.99 dB and smallest suppression 82.06 dB (ff, bcs, 3.0 V, 105 C), power-up settling on the model 49.5 us (ss, wcs, 3.0 V, 105 C); made at 6bdd3dc to bc1a763 (the vce bench ran with KLU at six crossings, which gives Sparse 1.3's figures to the printed digit), 4.7 CPU-hours and 54 minutes on 8 cores |
 | the gain bench on the RF core's schematic, extracted, and extracted with the gm_stage's wire resistance, at tt, slow and fast (doc/gain_views.md) | `make gain-views` | extracted 24.94, 27.37 and 22.05 dB at tt, slow and fast against 25.14, 27.56 and 22.25 dB on the schematic (0.19 to 0.20 dB of layout cost), 24.80, 27.23 and 21.90 dB with the gm_stage's wire resistance; made at e26c06f, 56 CPU-minutes |
 | trim of 100 mismatched parts at tt (doc/mismatch.md) | `make mismatch` | worst residual 0.41 mV; 0.94 mV sigma before trim; made at a745cd2 with the RF core on its schematics and not run again since |
 | offset against all 32 codes at -40, 27 and 105 C on one part (doc/trim_sweep.md) | `make sweep` | step 0.589, 0.596 and 0.608 mV a code; a by-hand run on the schematic blocks, made at a745cd2 |
@@ -254,14 +272,16 @@ everything that failed is on the pending list. .ci/run installs what the project
 `make test`, which builds the layouts from source first and runs the four configurations side
 by side.
 
-On a clean clone of db90b92 with an empty HOME, on 8 cores, that run took 25.0 minutes and 174
+On a clean clone of 748ed8a with an empty HOME, on 8 cores, that run took 41.8 minutes and 325
 CPU-minutes (user and system), and all four configurations ended SIGNOFF PASS. The channel's
-spec check took 1452 s and its two planted faults 20 s, the gm_stage's spec check 564 s, the
-switching quad's 431 s and the core's 11 s. By the time stamps of each run's folder, the shares
-of the benches were: trim 32% (30 parts), startup 17% (90 runs), vce 14% (6 runs), gm 12%
-(3 runs), quad 9% (3 runs), gain 8% (3 runs), suppress 5%, leak 2%, and noise, steer, settle,
-loops, flat, model, core and idd together 2%. A trim part takes about 70 CPU-seconds. The run
-is 24 CPU-minutes over the 150 that CI should take on a 2-core machine; doc/failures.md lists
-what was tried.
+spec check took 2445 s and its three planted faults 37 s, the gm_stage's spec check 792 s and
+the switching quad's 712 s. By the time stamps of the channel's run folders, the shares of its
+benches were: trim 37% (30 parts), startup 23% (90 runs), vce 12% (6 runs), wake 12% (30 runs),
+gain 6%, suppress 4%, fast 3% (36 runs), leak 2%, and noise, pd, settle, loops, model, flat and
+idd together 2%. The run before it, of 140ac6f (start-up and wake-up all at reltol 1e-5),
+took 32.9 minutes and 253 CPU-minutes; the switching quad's unchanged spec check took 528 s
+there against 712 s here, so the machine ran about a third slower during the later run. Both
+are over the 30 minutes and 150 CPU-minutes that CI should take, which stand in
+signoff/pending; doc/failures.md lists what was tried.
 
 The channel has no on-chip logic (the trim bits are pins), so there is no logic bench or flow.

@@ -464,3 +464,17 @@ which the parameter reader treats as a failure (a batch run of the same deck con
 servo deck is now solved from a nodeset of its supply sweep, as the channel decks are, and its
 load level follows the supply. The parameters at 105 C then read directly, and the model bench
 at tt read 0.65% and 10.2% (normal and fast corners, drawn blocks extracted).
+
+## CI run time with the modes
+The clean-clone CI run of 140ac6f took 32.9 minutes and 253 CPU-minutes on 8 cores, over the 30
+minutes and 150 CPU-minutes that CI should take. By the channel's run folders the start-up
+bench had doubled to 62 CPU-minutes at reltol 1e-5, the wake bench took 27.5 and the trim 80.
+Two attempts so far:
+- The start-up bench runs at reltol 1e-5 only with a late IREF; the ramps with IREF present
+  stay at 1e-4 (20 runs at fast on two samples finished, late IREF 1.97 to 2.03 us as at 1e-5).
+- The wake bench's power-down phase is 3 us in place of 9 us before PD falls.
+The CI run of 748ed8a with both took 41.8 minutes and 325 CPU-minutes, but the switching quad's
+unchanged spec check took 712 s there against 528 s in the run before, so the machine was about
+a third slower and the two runs do not compare; by its run folders the start-up bench's share
+fell from 25% to 23% of the channel. The trim (37%, about 4 CPU-minutes a part in that run) is
+the next place to look: its part took about 70 CPU-seconds before the modes.
