@@ -12,10 +12,10 @@ A sign-off run is given with the last commit before its report, a record with th
 
 | Run | Command | Written | Commit | Verdict |
 |---|---|---|---|---|
-| channel | signoff run signoff/channel.toml | 2026-12-23 19:58 UTC | dfe1af1 (2026-12-23) | SIGNOFF PASS |
-| core | signoff run signoff/core.toml | 2026-12-23 19:34 UTC | db90b92 (2026-12-23) | SIGNOFF PASS |
-| gm_stage | signoff run signoff/gm_stage.toml | 2026-12-23 19:43 UTC | db90b92 (2026-12-23) | SIGNOFF PASS |
-| switch_quad | signoff run signoff/switch_quad.toml | 2026-12-23 19:41 UTC | db90b92 (2026-12-23) | SIGNOFF PASS |
+| channel | signoff run signoff/channel.toml | 2026-12-24 02:10 UTC | 748ed8a (2026-12-24) | SIGNOFF PASS |
+| core | signoff run signoff/core.toml | 2026-12-24 02:10 UTC | 748ed8a (2026-12-24) | SIGNOFF PASS |
+| gm_stage | signoff run signoff/gm_stage.toml | 2026-12-24 02:10 UTC | 748ed8a (2026-12-24) | SIGNOFF PASS |
+| switch_quad | signoff run signoff/switch_quad.toml | 2026-12-24 02:10 UTC | 748ed8a (2026-12-24) | SIGNOFF PASS |
 | crossings | make crossings | committed 2026-12-23 | dfe1af1 (2026-12-23) |  |
 | gain-views | make gain-views | committed 2026-12-23 | 43e778f (2026-12-23) |  |
 | sweep | make sweep | committed 2026-12-22 | a745cd2 (2026-12-22) |  |
@@ -29,32 +29,43 @@ largest.
 
 | Row | Limit | Figure | Unit | Where | View | Status | Run |
 |---|---|---|---|---|---|---|---|
-| residual_offset | at most 2 | 0.3323 | mV | fast sample 8 | schematic | met | channel |
-| residual_offset_typ | at most 2 | 0.3283 | mV | tt sample 7 | schematic | met | channel |
-| pretrim_offset | none | up to 0.9106 | mV | fast sample 8 | schematic | measured (stretch) | channel |
+| residual_offset | at most 2 | 0.3291 | mV | slow sample 4 | schematic | met | channel |
+| residual_offset_typ | at most 2 | 0.2763 | mV | tt sample 8 | schematic | met | channel |
+| pretrim_offset | none | up to 1.5051 | mV | slow sample 8 | schematic | measured (stretch) | channel |
 | dm_suppression | at least 40 | 82.399 | dB | fast | schematic | met | channel |
-| conversion_gain | at least 20 | 22.05 | dB | fast | schematic | met | channel |
-| bb_flatness | at most 1 | 0.42715 | dB | slow | schematic | met | channel |
-| vce_max | at most 1.5 | 1.3282 | V | fast vdd=3.6 | schematic | met | channel |
-| pm_offset_loop | at least 55 | 89.824 | deg | slow | schematic | met | channel |
-| pm_cm_mixer | at least 45 | 64.661 | deg | slow | schematic | met | channel |
-| pm_cm_ota | at least 45 | 60.208 | deg | fast | schematic | met | channel |
-| pm_integrator | at least 45 | 62.065 | deg | fast | schematic | met | channel |
-| pm_bias_tail | at least 45 | 86.535 | deg | slow | schematic | met | channel |
-| pm_bias_bandgap | at least 45 | 64.053 | deg | slow | schematic | met | channel |
-| bias_startup | at most 10 | 1.5435 | us | slow ramp=1u sample 3 | schematic | met | channel |
+| conversion_gain | at least 20 | 22.049 | dB | fast | schematic | met | channel |
+| bb_flatness | at most 1 | 0.44255 | dB | slow | schematic | met | channel |
+| vce_max | at most 1.5 | 1.3251 | V | fast vdd=3.6 | schematic | met | channel |
+| pm_offset_loop | at least 55 | 89.805 | deg | slow | schematic | met | channel |
+| pm_cm_mixer | at least 45 | 63.969 | deg | slow | schematic | met | channel |
+| pm_cm_ota | at least 45 | 59.974 | deg | fast | schematic | met | channel |
+| pm_integrator | at least 45 | 61.293 | deg | fast | schematic | met | channel |
+| pm_bias_tail | at least 45 | 86.543 | deg | slow | schematic | met | channel |
+| pm_bias_bandgap | at least 45 | 64.057 | deg | slow | schematic | met | channel |
+| bias_startup | at most 10 | 1.5553 | us | slow ramp=1u sample 9 | schematic | met | channel |
 | dm_range | at least 40 | 82.173 | dB | fast | schematic | met | channel |
-| supply_current | at most 6 | 4.221 | mA | tt | schematic | met | channel |
-| model_hp_corner | at most 15 | 0.56995 | % | tt | model | met | channel |
-| lo_leakage_offset | none | up to 2.9555 | mV | tt | schematic | measured (stretch) | channel |
-| noise_penalty | at most 0.5 | 0.31591 | dB | slow | schematic | met (stretch) | channel |
-| powerup_settling | at most 50 | 40.029 | us | slow | model | met (stretch) | channel |
-| vbc_max | none | up to 0.54881 | V | slow | schematic | measured (stretch) | channel |
-| core_pm_cmfb | at least 45 | 59.927 | deg | fast | extracted | met | core |
-| gm_vce_max | at most 1.5 | 1.2135 | V | fast vdd=3.6 | extracted | met | gm_stage |
-| gm_gain | at least 20 | 21.879 | dB | fast vdd=3.6 | extracted | met | gm_stage |
-| quad_vce_max | at most 1.5 | 1.3276 | V | fast vdd=3.6 | extracted | met | switch_quad |
-| quad_gain | at least 20 | 22.211 | dB | fast vdd=3.6 | extracted | met | switch_quad |
+| supply_current | at most 6 | 4.2226 | mA | tt | schematic | met | channel |
+| model_hp_corner | at most 15 | 0.65223 | % | tt | model | met | channel |
+| lo_leakage_offset | none | up to 2.9558 | mV | tt | schematic | measured (stretch) | channel |
+| noise_penalty | at most 0.5 | 0.32182 | dB | slow | schematic | met (stretch) | channel |
+| powerup_settling | at most 50 | 40.031 | us | slow | model | met (stretch) | channel |
+| vbc_max | none | up to 0.54782 | V | slow | schematic | measured (stretch) | channel |
+| bias_startup_late_iref | none | up to 2.074 | us | fast iref_delay=10u ramp=1u sample 10 | schematic | measured (stretch) | channel |
+| wake_up | at most 10 | 3.1013 | us | slow sample 2 | schematic | met | channel |
+| model_fast_hp_corner | at most 15 | 10.19 | % | tt | model | met | channel |
+| model_wake_settle | at most 10 | 2.7441 | us | fast | model | met (stretch) | channel |
+| fast_hp_corner | at least 330, at most 900 | 475.12 | kHz | fast | schematic | met | channel |
+| pm_offset_fast | at least 55 | 86.988 | deg | slow | schematic | met | channel |
+| fast_settle | at most 1.5 | 1.0115 | us | fast | schematic | met | channel |
+| fast_release_step | at most 0.5 | 0.041084 | mV | slow release=1 sample 6 | schematic | met | channel |
+| fast_undriven | at most 10 | 8.1061e-05 | % | fast undriven=1 | schematic | met | channel |
+| pd_current | at most 5 | 0.060986 | uA | fast | schematic | met | channel |
+| pd_undriven | at most 5 | 2.4765 | uA | fast | schematic | met | channel |
+| core_pm_cmfb | at least 45 | 59.706 | deg | fast | extracted | met | core |
+| gm_vce_max | at most 1.5 | 1.2155 | V | fast vdd=3.6 | extracted | met | gm_stage |
+| gm_gain | at least 20 | 21.878 | dB | fast vdd=3.6 | extracted | met | gm_stage |
+| quad_vce_max | at most 1.5 | 1.3254 | V | fast vdd=3.6 | extracted | met | switch_quad |
+| quad_gain | at least 20 | 22.21 | dB | fast vdd=3.6 | extracted | met | switch_quad |
 | quad_steering | at least 90 | 99.707 | % | fast | extracted | met | switch_quad |
 
 Figures of the drawn blocks' layouts:
@@ -62,11 +73,34 @@ Figures of the drawn blocks' layouts:
 | Figure | Value | Run |
 |---|---|---|
 | offset_core.area_um2 | 17582 | core |
-| offset_core.wiring_fF | 909.34 | core |
+| offset_core.wiring_fF | 1012.5 | core |
 | gm_stage.area_um2 | 14494 | gm_stage |
 | gm_stage.wiring_fF | 779.67 | gm_stage |
-| switch_quad.area_um2 | 4589 | switch_quad |
-| switch_quad.wiring_fF | 321.47 | switch_quad |
+| switch_quad.area_um2 | 4800.3 | switch_quad |
+| switch_quad.wiring_fF | 335.73 | switch_quad |
+
+## Pins and modes
+
+Both mode pins are static CMOS inputs, 0 or VDD, like the trim bits. The host holds FAST high for 5 us after PD
+falls, then lowers it; the trim code is the same in both modes.
+
+| Pin | Low | High | Undriven |
+|---|---|---|---|
+| PD | operation | power-down: every bias line off, IREF may stay applied | power-down (pull-up under 1 uA) |
+| FAST | normal offset loop (30 kHz high-pass corner) | fast settling (R_f joins each R_in, about 17 times the corner) | normal (pull-down under 1 uA) |
+
+| Row | Limit | Figure | Unit | Where | View | Status | Run |
+|---|---|---|---|---|---|---|---|
+| pd_current | at most 5 | 0.060986 | uA | fast | schematic | met | channel |
+| pd_undriven | at most 5 | 2.4765 | uA | fast | schematic | met | channel |
+| fast_hp_corner | at least 330, at most 900 | 475.12 | kHz | fast | schematic | met | channel |
+| pm_offset_fast | at least 55 | 86.988 | deg | slow | schematic | met | channel |
+| fast_settle | at most 1.5 | 1.0115 | us | fast | schematic | met | channel |
+| fast_release_step | at most 0.5 | 0.041084 | mV | slow release=1 sample 6 | schematic | met | channel |
+| fast_undriven | at most 10 | 8.1061e-05 | % | fast undriven=1 | schematic | met | channel |
+| wake_up | at most 10 | 3.1013 | us | slow sample 2 | schematic | met | channel |
+| model_fast_hp_corner | at most 15 | 10.19 | % | tt | model | met | channel |
+| model_wake_settle | at most 10 | 2.7441 | us | fast | model | met (stretch) | channel |
 
 ## Conversion gain on the schematic and extracted
 
@@ -90,13 +124,13 @@ By make gain-views at 43e778f:
 
 ### Baseband response
 
-The flat bench drives a differential test current into BBP and BBN in place of the quad's, loop closed. Tagged schematic, from signoff run signoff/channel.toml of 2026-12-23 19:58 UTC.
+The flat bench drives a differential test current into BBP and BBN in place of the quad's, loop closed. Tagged schematic, from signoff run signoff/channel.toml of 2026-12-24 02:10 UTC.
 
 ![baseband response](datasheet_response.png)
 
 ### Loop gains
 
-The six feedback loops at tt with the LO held static. Tagged schematic, from signoff run signoff/channel.toml of 2026-12-23 19:58 UTC.
+The six feedback loops at tt with the LO held static. Tagged schematic, from signoff run signoff/channel.toml of 2026-12-24 02:10 UTC.
 
 ![loop gains](datasheet_loops.png)
 
@@ -136,10 +170,11 @@ Each drawn block as make layout draws it.
 
 ## Not run
 
-- bias_startup_late_iref (channel): Start-up as in bias_startup on a 1 us ramp with IREF arriving 10 us after VDD (.param iref_delay), timed from IREF's arrival, printed
+Every row has a figure in the last sign-off run.
 
 Open items in signoff/pending:
 
 | Item | Reason |
 |---|---|
-| ci:cpu_minutes | 174 CPU-minutes on a clean clone of db90b92 (25.0 minutes on 8 cores) against the 150 that CI should take; the trim is a third of it (doc/failures.md) |
+| ci:cpu_minutes | 325 CPU-minutes on a clean clone of 748ed8a (253 at 140ac6f) against the 150 that CI should take; the trim is over a third of it (doc/failures.md) |
+| ci:minutes | 41.8 minutes on 8 cores on a clean clone of 748ed8a (32.9 at 140ac6f) against the 30 that the modes issue sets; the channel's spec check is the longest part (doc/failures.md) |
