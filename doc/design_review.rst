@@ -351,9 +351,10 @@ three drawn blocks extracted, at fast unless a row says otherwise.
      - R_f is R_in/17 (16.48 kohm rhigh) through a 27u/0.45u PMOS at the BBP/BBN end, whose
        on-resistance is 2.5% of R_f at fast and 2.7% at ss, wcs, 3.0 V, 105 C (21u gave 3.2%
        at fast). The transistors show no 14 ns delay, so the corner rises 17.2 times: 475 kHz
-       at fast, 351 kHz at ss, wcs, 3.0 V, 105 C, and the step settles in 1.01 and 1.31 us.
-     - fast bench, rows fast_hp_corner, pm_offset_fast (87.3 deg), fast_settle; make
-       crossings; model bench, row model_fast_hp_corner.
+       at fast and 367 kHz at ss, wcs, 3.0 V, 105 C, where the step settles in 1.31 us (the
+       fast bench at the eight crossings, `signoff sim` of 3c2e090).
+     - fast bench, rows fast_hp_corner, pm_offset_fast (87.0 deg at slow), fast_settle; model
+       bench, row model_fast_hp_corner.
    * - R30
      - medium
      - Leaving fast mode switched the two R_f gates in a few nanoseconds and threw 110 to

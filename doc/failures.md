@@ -478,3 +478,13 @@ unchanged spec check took 712 s there against 528 s in the run before, so the ma
 a third slower and the two runs do not compare; by its run folders the start-up bench's share
 fell from 25% to 23% of the channel. The trim (37%, about 4 CPU-minutes a part in that run) is
 the next place to look: its part took about 70 CPU-seconds before the modes.
+
+## Modes at the corner crossings: one release run without an operating point
+`make crossings` was not run again after the modes were added. The pd, fast and wake benches
+alone ran at the eight crossings of scripts/crossings.py with two samples (`signoff sim
+build/crossings/crossings.toml pd fast wake --samples 2`, at 3c2e090, 53 CPU-minutes). Every
+figure met its row: FAST-high corner 367 to 660 kHz, step settled in 0.72 to 1.31 us, phase
+margin 86.9 deg at least, wake-up 1.93 to 3.58 us, power-down current 0.066 uA and 2.48 uA
+undriven at most, release step 0.013 to 0.038 mV. One release run, ff, wcs, 3.6 V, 105 C,
+sample 2, found no operating point in its reloaded deck (gmin and source stepping and the
+transient op failed after the supply sweep), so that row gave no value there. Not fixed.
