@@ -58,19 +58,13 @@ end
 
 if $default_on > 0.5
   * closed-loop response to the current injection
-  ac dec 40 100 100meg
-  let frequency_hz = real(frequency)
-  let response = db(v(bbp)-v(bbn))
-  meas ac mid_band find response at=5meg
-  meas ac transimpedance find response at=10meg
-
-  * high-pass corner: last point under the band less 3 dB, then log interpolation
   * The band is read at 5 MHz, as the model bench does with FAST high: at 2 MHz, four times
   * the corner, it read the corner about 6% low.
-  let low_side = (response lt mid_band-3) and (frequency_hz lt 5meg)
-  let last = vecmax(low_side*vector(length(response)))
-  let fraction = (mid_band-3-response[last])/(response[last+1]-response[last])
-  let hp_khz = 10^(log10(frequency_hz[last])+fraction*log10(frequency_hz[last+1]/frequency_hz[last]))/1e3
+  ac dec 40 100 100meg
+  set band = 5meg
+  source $project/benches/high_pass.ngspice
+  let hp_khz = hp_corner_khz
+  meas ac transimpedance find response at=10meg
 
   * switch on-resistance against R_f, each side at 100 kHz
   let ron_p = abs((v(bbp)-v(xdut.xoffset.fp))/(v(xdut.xoffset.fp)-v(xdut.xoffset.inp)))
@@ -132,13 +126,9 @@ end
 if $undriven_on > 0.5
   save bbp bbn fast_level
   ac dec 40 100 100meg
-  let frequency_hz = real(frequency)
-  let response = db(v(bbp)-v(bbn))
-  meas ac mid_band find response at=2meg
-  let low_side = (response lt mid_band-3) and (frequency_hz lt 2meg)
-  let last = vecmax(low_side*vector(length(response)))
-  let fraction = (mid_band-3-response[last])/(response[last+1]-response[last])
-  let hp_low_khz = 10^(log10(frequency_hz[last])+fraction*log10(frequency_hz[last+1]/frequency_hz[last]))/1e3
+  set band = 2meg
+  source $project/benches/high_pass.ngspice
+  let hp_low_khz = hp_corner_khz
   set hp_low = "$&hp_low_khz"
 
   dc vfast_level 0 0.5 0.05
@@ -157,13 +147,8 @@ if $undriven_on > 0.5
   reset
   save bbp bbn
   ac dec 40 100 100meg
-  let frequency_hz = real(frequency)
-  let response = db(v(bbp)-v(bbn))
-  meas ac mid_band find response at=2meg
-  let low_side = (response lt mid_band-3) and (frequency_hz lt 2meg)
-  let last = vecmax(low_side*vector(length(response)))
-  let fraction = (mid_band-3-response[last])/(response[last+1]-response[last])
-  let hp_float_khz = 10^(log10(frequency_hz[last])+fraction*log10(frequency_hz[last+1]/frequency_hz[last]))/1e3
+  source $project/benches/high_pass.ngspice
+  let hp_float_khz = hp_corner_khz
   let hp_low_khz = $hp_low
   let float_error_pct = 100*abs(hp_float_khz/hp_low_khz-1)
   print hp_low_khz hp_float_khz float_error_pct
