@@ -202,7 +202,8 @@ can fall in the middle of a transient. The servo block run reads r_fast (R_f wit
 with FAST high, and the model bench compares the fast high-pass corner with the transistors'
 (FAST high, the band read at 5 MHz). The settle bench also times a wake-up: the power-up start
 with FAST high for 5 us. The model's one-pole OTA adds about 14 ns to the integrator's time
-constant, which the transistors do not show, so the model reads the fast corner about 10% low.
+constant, which the transistors do not show, so the model reads the fast corner 10.2% low at
+tt (model bench, CI run of 748ed8a).
 
 ## Ports
 
@@ -232,8 +233,9 @@ it.
 In fast mode (FAST high) a 16.5 kohm rhigh R_f, about R_in/17, joins each 280 kohm R_in through
 a 27u/0.45u PMOS switch at the BBP/BBN end. R_in drops out at DC, so the suppression, the
 residual after trim and the trim code do not change with FAST. The high-pass corner rises from
-30 kHz to about 470 kHz. FASTB rises in about 80 ns as FAST falls, so leaving fast mode moves
-the outputs' common mode by under 10 mV.
+30 kHz to 475 to 496 kHz (fast bench, CI run of 748ed8a). FASTB rises in about 80 ns as FAST
+falls (wake bench at fast, a copy of one sample's run folder), so leaving fast mode moves the
+outputs' common mode by 6 to 21 mV (wake bench, same CI run), inside the wake-up's 30 mV band.
 
 ## Use
 
