@@ -319,8 +319,8 @@ three drawn blocks extracted, at fast unless a row says otherwise.
        transistors within 10 ns. With self-heating off on all 90 npn13G2 the run still
        stopped, on the gm_stage, so the thermal node's NaN follows the stop and does not
        cause it. The same runs finish at reltol 1e-5, or with a 2 ns largest step at 1e-4,
-       with the same settling to 0.015 us, so the stop is the step control's. The start-up
-       and wake-up benches run at reltol 1e-5: 20 of 20 late-IREF runs and 10 of 10 wake-ups
+       with the same settling to 0.015 us, so the stop is the step control's. The wake-up
+       bench, and the start-up bench when IREF arrives late, run at reltol 1e-5: 20 of 20 late-IREF runs and 10 of 10 wake-ups
        at fast finished on the schematics (design failures, "startup bench: late IREF at fast
        stops on a timestep error").
      - wake bench, row wake_up at tt, slow and fast, 10 samples; startup bench, stretch row
