@@ -283,7 +283,8 @@ gain 6%, suppress 4%, fast 3% (36 runs), leak 2%, and noise, pd, settle, loops, 
 idd together 2%. The run before it, of 140ac6f (start-up and wake-up all at reltol 1e-5),
 took 32.9 minutes and 253 CPU-minutes; the switching quad's unchanged spec check took 528 s
 there against 712 s here, so the machine ran about a third slower during the later run. Both
-are over the 30 minutes and 150 CPU-minutes that CI should take, which stand in
-signoff/pending; doc/failures.md lists what was tried.
+are over the 30 minutes and 150 CPU-minutes that CI should take, as is the last clean-clone
+run, of 54eb669 (38.2 minutes, 296 CPU-minutes, every configuration SIGNOFF PASS), and they
+stand in signoff/pending; doc/failures.md lists what was tried.
 
 The channel has no on-chip logic (the trim bits are pins), so there is no logic bench or flow.
