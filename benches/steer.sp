@@ -12,7 +12,7 @@ dufel-servo switch_quad commutation, LO held static in each state
 * emitter and collector pins can carry current sensors. The bench is DC, so the channel's
 * wire-load capacitors are left out.
 xbias vdd 0 iref itail igm iquad iota icm vcmref tail tail gap gap pd fast pdb fastb bias_cell
-xgm vdd 0 rfp rfn itail igm cp cn gm_stage
+xgm vdd 0 rfp rfn itail igm cp cn pdb gm_stage
 xquad vdd 0 lop lon cp_quad cn_quad bbp_quad bbn_quad iquad pdb switch_quad
 xcm vdd 0 bbp bbn bbp bbn vcmref icm cm_loop
 xoffset vdd 0 bbp bbn bbp bbn iota dacp dacn vtail ota_p ota_n ota_p ota_n cmfb cmfb fastb offset_core

@@ -3,8 +3,8 @@
 * OB/OBG and BO/BOG are the two amplifier outputs and the gates they drive, joined
 * outside the cell so that the loops bench can open them.
 * PD and FAST are the channel's mode pins. The cell holds both pin receivers and gives
-* PDB (high in operation) to the switching quad's divider switch and FASTB (low in fast
-* mode) to the offset core's fast-mode switches.
+* PDB (high in operation) to the switching quad's divider switch and the RF core's power-down
+* pull-ups, and FASTB (low in fast mode) to the offset core's fast-mode switches.
 
 * reference diode, long L for matching, R1 gives 0.5 V at 50 uA
 * IREF runs through R1 in the diode's source, so V(VA) = IREF R1 with no mirror error
@@ -202,7 +202,7 @@ XMPD1P PDN PD VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.19p ad=0.19p ps=1.76u p
 XMPD1N PDN PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMPD2P PDI PDN VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ weaker than XMPD1P
 XMPD2N PDI PDN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMPD3P PDB PDI VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ drives the PMOS pulls, the cut switch and the quad's divider switch
+XMPD3P PDB PDI VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ drives the PMOS pulls, the cut switch and the RF core's switches
 XMPD3N PDB PDI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * power-down pulls: NMOS bias lines and both amplifier outputs to VSS, PMOS gate lines to VDD

@@ -5,7 +5,7 @@
 .subckt channel_open VDD VSS RFP RFN LOP LON BBP BBN IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PD FAST
 + STEERP STEERN CMP CMN OTAP OTAN CAPP CAPN CMFBO CMFBI TAILO TAILI GAPO GAPI
 xbias VDD VSS IREF itail igm iquad iota icm vcmref TAILO TAILI GAPO GAPI PD FAST pdb fastb bias_cell
-xgm VDD VSS RFP RFN itail igm cp cn gm_stage
+xgm VDD VSS RFP RFN itail igm cp cn pdb gm_stage
 xquad VDD VSS LOP LON cp cn BBP BBN iquad pdb switch_quad
 xcm VDD VSS BBP BBN CMP CMN vcmref icm cm_loop
 xoffset VDD VSS BBP BBN STEERP STEERN iota dacp dacn vtail OTAP OTAN CAPP CAPN CMFBO CMFBI fastb offset_core

@@ -381,3 +381,8 @@ three drawn blocks extracted, at fast unless a row says otherwise.
      - Six XMPD units into a 24-unit diode, the same current a unit; the LSB reads 0.62896
        against 0.62888 mV. The wake-up then reads 1.72 to 3.11 us on 10 parts at each corner.
      - wake bench, row wake_up; trim bench (rows residual_offset, residual_offset_typ).
+   * - R33
+     - high
+     - With PD high the RF stack's bases floated: 2.01 to 2.55 V on the gm_stage at 3.6 V.
+     - PMOS pull-ups on PDB hold VB, VQB and Y at VDD.
+     - pd bench, row pd_vce_max.

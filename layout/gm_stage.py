@@ -180,6 +180,24 @@ label("VDD", (low + high) / 2, vdd_y, "Metal2")
 vb_y = f_tracks["VB"][2]
 box("Metal2", fs_tracks["VB"][0] - 0.3, vb_y - 0.3, f_tracks["VB"][0], vb_y + 0.3)
 
+# power-down pull-up XMPU above the bias row, in an NWell of its own with its ntap1 on VDD.
+# Its drain joins the VB riser and its VDD rail drops to the follower's drain track.
+PU_W, PU_L = 2.0, 0.5
+pu_x, pu_y = fs_x + 6.0, fs_top + 4.0
+pu_pins = []
+pu_rail = pu_y + PU_W + 1.6
+pu_box = canvas.mos("p", pu_x, pu_y, PU_W, PU_L, 1, "VB", "PDB", "VDD", {"VDD": pu_rail}, pu_pins, 0.6)
+place("ntap1", {"w": "2u", "l": "1u"}, pu_x - 0.4, pu_rail - 0.5)
+box("Metal1", pu_x - 0.8, pu_rail - 0.4, pu_box.right + 0.4, pu_rail + 0.4)
+box("NWell", pu_x - 1.4, pu_y - 2.0, pu_box.right + 1.4, pu_rail + 1.2)
+box("ThickGateOx", pu_x - 1.0, pu_y - 1.4, pu_box.right + 1.0, pu_y + PU_W + 0.8)
+pins = {net: (px, py) for net, px, py, _ in pu_pins}
+label("PDB", *pins["PDB"], "Metal1")
+vdd_x = pu_x - 0.6
+stack(vdd_x, pu_rail, "Metal1", "Metal3")
+stack(vdd_x, vdd_y, "Metal2", "Metal3")
+box("Metal3", vdd_x - 0.25, vdd_y, vdd_x + 0.25, pu_rail)
+
 # XMFS gate down to the tail's ITAIL bar on Metal3
 gx, gy = fs_gates[0], fs_top + 0.39
 stack(gx, gy, "Metal1", "Metal3")
@@ -329,6 +347,10 @@ vb_x = f_x + 5 * PITCH
 box("Metal3", vb_x - 0.25, vb_route - 0.25, res_x["BN"] + 0.75, vb_route + 0.25)
 box("Metal3", vb_x - 0.25, vb_y, vb_x + 0.25, vb_route + 0.25)
 stack(vb_x, vb_y, "Metal2", "Metal3")
+drain_x, drain_y = pins["VB"]
+box("Metal2", drain_x - 0.2, drain_y - 0.3, vb_x + 0.2, drain_y + 0.3)
+box("Metal2", vb_x - 0.3, min(drain_y, vb_route) - 0.3, vb_x + 0.3, max(drain_y, vb_route) + 0.3)
+stack(vb_x, vb_route, "Metal2", "Metal3")
 
 # tail drains to XCE: EP through a TopMetal1 tab at left, EN through a Metal5 tab at right
 ep_x = XCE_X - 6.0

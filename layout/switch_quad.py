@@ -188,14 +188,15 @@ for a, b in (("VDD", "MID"), ("MID", "DFOOT")):
     x += (DIVIDER_B + 1) * 1.18 - 0.18 + 1.6
 divider_right = x
 
-# PMOS row, with the PG diode between the sources it mirrors into and the replica
-# beside its follower
+# PMOS row, with the PG diode between the sources it mirrors into, the replica beside
+# its follower and the two power-down pull-ups at the end
 PMOS_X = divider_right + 2.2
 x = PMOS_X
 vdd = {"VDD": RAIL_VDD}
 gaps = []
 for d, g, s, w, l, ng in (("X", "PG", "VDD", 120, 2, 12), ("PG", "PG", "VDD", 40, 2, 4), ("VQB", "PG", "VDD", 80, 2, 8),
-                          ("X", "Y", "Y", 20, 1, 2), ("VQB", "Y", "VSS", 20, 1, 2)):
+                          ("X", "Y", "Y", 20, 1, 2), ("VQB", "Y", "VSS", 20, 1, 2), ("VQB", "PDB", "VDD", 2, 0.5, 1),
+                          ("Y", "PDB", "VDD", 2, 0.5, 1)):
     x = mos("p", x, PMOS_Y, w, l, ng, d, g, s, vdd) + GAP
     gaps.append(x - GAP / 2)
 pmos_right = x - GAP

@@ -284,10 +284,15 @@ def test_pins_and_modes_are_tabled_with_their_rows(root):
     text = made(root)
     assert "| PD | operation |" in text
     assert "The sign-off runs hold no mode rows." in text
-    edit(root, "signoff/channel.toml", "[[spec]]\n", '[[spec]]\nname = "pd_current"\nfigure = "pd.idd_ua"\nmax = 5\nunit = "uA"\n\n[[spec]]\n')
-    edit(root, "build/signoff/channel/spec/values.csv", "bb_flatness,tt,", "pd_current,fast,0.22,uA,layout\nbb_flatness,tt,")
-    edit(root, "build/signoff/channel/report.json", '"spec.vbc_max": 0.31', '"spec.vbc_max": 0.31,\n  "spec.pd_current": 0.22')
+    edit(root, "signoff/channel.toml", "[[spec]]\n", '[[spec]]\nname = "pd_vce_max"\nfigure = "pd.vce_max_v"\nmax = 1.5\nunit = "V"\n\n'
+         '[[spec]]\nname = "pd_current"\nfigure = "pd.idd_ua"\nmax = 5\nunit = "uA"\n\n[[spec]]\n')
+    edit(root, "build/signoff/channel/spec/values.csv", "bb_flatness,tt,",
+         "pd_current,fast,0.22,uA,layout\npd_vce_max,fast vdd=3.6,1.09,V,layout\nbb_flatness,tt,")
+    edit(root, "build/signoff/channel/report.json", '"spec.vbc_max": 0.31',
+         '"spec.vbc_max": 0.31,\n  "spec.pd_current": 0.22,\n  "spec.pd_vce_max": 1.09')
     text = made(root)
     assert "The sign-off runs hold no mode rows." not in text
     modes = text.split("## Pins and modes")[1].split("## Conversion gain")[0]
-    assert "| pd_current | at most 5 | 0.22 | uA | fast | extracted | met | channel |" in modes
+    current = "| pd_current | at most 5 | 0.22 | uA | fast | extracted | met | channel |"
+    vce = "| pd_vce_max | at most 1.5 | 1.09 | V | fast vdd=3.6 | extracted | met | channel |"
+    assert current in modes and vce in modes and modes.index(current) < modes.index(vce)

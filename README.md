@@ -45,7 +45,7 @@ fixed-seed samples a corner. The model and settle rows are figures of the Verilo
 | conversion gain, 5.25 GHz to 10 MHz, 2 pF, extracted RF core | at least 20 dB | 24.94, 27.36 and 22.05 dB (tt, slow, fast) | gain, extracted blocks |
 | same, RF core on its schematic (record) | none | 25.14, 27.56 and 22.25 dB (tt, slow, fast) | make gain-views at e26c06f |
 | baseband flatness, 312.5 kHz against 10 MHz | at most 1 dB | 0.43 dB (slow) | flat, extracted blocks |
-| largest npn13G2 collector-emitter at 3.6 V | at most 1.5 V | 1.33 V (fast) | vce, extracted blocks |
+| largest npn13G2 collector-emitter at 3.6 V, in operation and in power-down | at most 1.5 V | 1.33 V in operation (fast); 1.09 V with PD high (fast, row pd_vce_max) | vce and pd, extracted blocks |
 | largest npn13G2 base-collector forward voltage, own supply (printed) | none | 0.55 V (slow, 3.0 V) | vce, extracted blocks |
 | phase margin, offset loop | at least 55 deg | 89.8 deg (slow) | loops, extracted blocks |
 | phase margin, mixer common-mode loop | at least 45 deg | 64.0 deg (slow) | loops, extracted blocks |
@@ -73,6 +73,7 @@ Rows of the modes, from the same run (signoff/channel.toml, the project's own ro
 |---|---|---|---|
 | supply current, PD high, IREF applied and not counted | at most 5 uA | 0.061 uA (fast) | pd, extracted blocks |
 | same, PD undriven (1 Mohm to mid-rail) | at most 5 uA | 2.48 uA (fast) | pd, extracted blocks |
+| largest npn13G2 collector-emitter, PD high and then undriven, 3.6 V | at most 1.5 V | 1.09 V (fast), the bias cell's start-up sense devices; gm_stage 0.12 V, quad 0.51 V at most | pd, extracted blocks |
 | high-pass corner, FAST high | 330 to 900 kHz | 475 to 496 kHz (fast, tt) | fast, extracted blocks |
 | phase margin, offset loop, FAST high | at least 55 deg | 87.0 deg (slow) | fast, extracted blocks |
 | 20 mV offset step settled to 1 mV, FAST high | at most 1.5 us | 1.01 us (fast) | fast, extracted blocks |
@@ -130,7 +131,8 @@ gain-views`.
 
 With the RF core extracted, ngspice's homotopies lose the channel's operating point at fast (a
 fold in gmin stepping where the gm_stage turns on, then NaN from the npn13G2 thermal nodes). Every
-channel deck therefore sources benches/solve.ngspice before its first analysis. It sweeps the
+channel deck, and the quad bench of the switching quad's own configuration, therefore sources
+benches/solve.ngspice before its first analysis. It sweeps the
 supply up from 2.5 V in 25 mV steps, each step starting from the last one's solution, and loads
 the deck again with a nodeset of every node at the sweep's last point, so that the deck's own
 analyses converge from there. At tt and slow, where gmin stepping still converges, the figures
@@ -155,11 +157,12 @@ every level; the script prints each path's series resistance from the kit's shee
 resistances: 1.00 to 1.02 ohm a path, four paths in parallel a side, 0.25 ohm on EP and on EN
 against the 1.5 ohm budget of the architecture. signoff extracts no resistance in the wires to
 an npn13G2 terminal (its note says so), so that printed figure stands in for the part of the
-emitter path that the extraction leaves out.
+emitter path that the extraction leaves out. The power-down pull-up on VB (XMPU, gate PDB) sits
+in an NWell of its own above the bias row.
 
 ![gm_stage layout](doc/gm_stage_layout.png)
 
-**Switching quad** (105.78 x 45.38 um; signoff/switch_quad.toml, bench quad). Q1 Q2 over Q4 Q3 as a
+**Switching quad** (110.46 x 45.38 um; signoff/switch_quad.toml, bench quad). Q1 Q2 over Q4 Q3 as a
 cross-coupled quad, the two rhigh loads side by side, the LO lines to the bases of equal length
 from the centre line, CP, CN, BBP and BBN short and equal on both sides, the LO feeds and their
 decoupling mirrored about the quad. The quad bench also prints the conversion gain through the
@@ -168,7 +171,8 @@ steer bench holds the LO static in each state and reads how much of a differenti
 the emitter currents the drawn quad steers to the selected side, held at 90% by the row
 quad_steering, which catches a quad that stops commutating in a short DC run. X and MID are
 labelled so that the benches can probe them on a copy with a layout fault. The mid-span
-divider's power-down switch (XMDS, gate PDB) sits in the upper NMOS row beside the mirror.
+divider's power-down switch (XMDS, gate PDB) sits in the upper NMOS row beside the mirror, and
+the power-down pull-ups on VQB and Y (XMPU, XMPUY) at the right end of the PMOS row.
 
 ![switch_quad layout](doc/switch_quad_layout.png)
 
@@ -225,10 +229,18 @@ Both mode pins are received in the bias cell, each by a weak pull and three inve
 In power-down (PD high) the bias cell pulls its NMOS bias lines (IGM, IQUAD, IOTA, ICM, ITAIL)
 and both amplifier outputs to VSS and its PMOS gate lines to VDD, and cuts its IREF copy at the
 source. Every block takes its current from those lines, so only the quad's mid-span divider
-needs a switch of its own. IREF may stay applied; it then flows through the reference diode to
-VSS. PD falling starts the bias cell as a power-up does, and the integrator, which lost its
-state, is settled in fast mode: the host holds FAST high for 5 us after PD falls, then lowers
-it.
+needs a switch in its current path. IREF may stay applied; it then flows through the reference
+diode to VSS.
+
+With no current in the RF stack the loads hold BBP and BBN at VDD, and the stack's bases are
+held there too, or the quad and the gm_stage would share the supply between them. A 2u/0.5u
+PMOS on PDB lifts the gm_stage's base bias VB, and two more lift the quad's base bias VQB and
+its follower's gate Y, which would otherwise turn the follower on against the VQB pull-up after
+a supply ramp in power-down. The emitters and collectors then settle within a few hundred
+millivolts of VDD.
+
+PD falling starts the bias cell as a power-up does, and the integrator, which lost its state,
+is settled in fast mode: the host holds FAST high for 5 us after PD falls, then lowers it.
 
 In fast mode (FAST high) a 16.5 kohm rhigh R_f, about R_in/17, joins each 280 kohm R_in through
 a 27u/0.45u PMOS switch at the BBP/BBN end. R_in drops out at DC, so the suppression, the

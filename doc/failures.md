@@ -488,3 +488,47 @@ margin 86.9 deg at least, wake-up 1.93 to 3.58 us, power-down current 0.066 uA a
 undriven at most, release step 0.013 to 0.038 mV. One release run, ff, wcs, 3.6 V, 105 C,
 sample 2, found no operating point in its reloaded deck (gmin and source stepping and the
 transient op failed after the supply sweep), so that row gave no value there. Not fixed.
+
+## Power-down: up to 2.55 V collector-emitter on the gm_stage
+With PD high no current flows in the RF stack. The rhigh loads hold BBP and BBN at VDD, but the
+gm_stage's base bias VB (its follower and sink both off) and the quad's VQB (XMP2 and the
+follower XMPF both off) were held by nothing, so the emitters, CP and CN floated on leakage and
+stored charge. On the pd bench at 3.6 V the gm_stage read 2.34, 2.01 and 2.55 V at tt, slow and
+fast 20 us after the pin was released (drawn blocks extracted, at 51f1413), and a DC point of
+the whole channel with PD high put 3.51 V on the quad at tt. The vce bench and the blocks' own
+Vce rows read the channel only in operation, and the pd bench read only the supply current.
+
+A PMOS on PDB now lifts VB to VDD in power-down, and another lifts VQB. The first fix held VQB
+alone, and after a supply ramp with PD high (the wake bench's power-down phase) the follower's
+gate Y sat low, so XMPF drew 65 uA through the VQB pull-up at fast and VQB stopped at 3.42 V.
+A third PMOS holds Y at VDD.
+
+With the pull-ups the quad bench (signoff/switch_quad.toml) lost its operating point at fast:
+gmin stepping, source stepping and the transient fallback all failed on the extracted quad,
+which passed on its schematic and before the pull-ups. The quad and gm benches still solved by
+gmin stepping alone, whose path at fast is marginal (see the kit notes on npn13G2
+self-heating). Weaker pull-ups gave no cure: at 0.5u/2u the bench passed, at 1u/4u (the same
+W/L, drawn because a 0.5 um finger put the drain's Metal2 0.17 um from the gate's, M2.b) it
+failed again, and at 1u/4u the quad read 1.63 V during the wake bench's supply ramp at fast,
+where the 2u/0.5u pull-ups hold it to 1.14 V. The pull-ups stay 2u/0.5u, and the quad bench
+now solves through the supply sweep and nodeset of benches/solve.ngspice, as the channel
+benches do. Its sweep starts at 3.0 V, since the bench runs at 3.6 V only and the first point
+found no operating point at fast from 2.5 V or 2.75 V (from 2.0, 2.25 and 3.0 V it passed, and
+before the pull-ups it failed from 2.5 V too). The gm bench, whose gm_stage is extracted with
+wire resistance under KLU, ran out of memory on the reloaded deck, so it keeps gmin stepping,
+which passes at tt, slow and fast with the pull-ups. With the bases at VDD the emitters and collectors settle
+within a few hundred millivolts of it: on the pd bench the gm_stage reads at most 0.12 V and
+the quad 0.51 V at tt, slow and fast, and the largest Vce is the bias cell's start-up sense
+devices (collector SC, held by the cascode XMN12 at V(IREF) less a threshold), 1.03 to 1.09 V.
+A DC point of the bias cell alone with PD high puts SC at 0.93 to 1.21 V over the three corners
+and the crossings ff, bcs, -40 C and ss, wcs, 105 C, and near 0 V with IREF removed.
+
+## Wake-up and power-up: the quad above 1.5 V for a short time (not fixed)
+While checking the pull-ups, the wake bench was run by hand at tt, slow and fast with every
+npn13G2's Vce saved (one run each, no mismatch). After PD falls the quad reads up to 2.57 V at
+fast for about 8 ns, as the tails come up before the quad's base bias, and then 1.55 to 1.57 V
+for 1.4 us while the common-mode loop brings BBP and BBN down from VDD. At tt it is above 1.5 V
+for 20 ns (2.13 V at most), at slow (3.0 V) for 2 ns. The start-up bench on a 1 us ramp read
+1.70 V at tt and 1.58 V at fast on the quad. The same runs before the pull-ups read the same
+plateau and a spike of 3.58 V at fast, so the pull-ups did not cause it. No row reads Vce during
+a transient yet, and the item stands in signoff/pending.
