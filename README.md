@@ -10,7 +10,7 @@ for fast settling after wake-up or a gain step (FAST).
 ```
             RFP/RFN              LOP/LON
                |                    |
-         +-----v-----+        +-----v-----+   BBP/BBN (2 pF diff)
+         +-----v-----+        +-----v-----+   BBP/BBN (2 pF across)
  IREF -->|  gm_stage |------->|switch_quad|------+------------------> out
          +-----------+        | rhigh R_L |      |
                ^              +-----^-----+      |
@@ -216,11 +216,16 @@ tt (model bench, CI run of 748ed8a).
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | RFP, RFN | in | 5.15 to 5.35 GHz from a 100 ohm differential source, AC-coupled on chip (2 pF) |
 | LOP, LON | in | 600 mV peak-to-peak differential from 100 ohm. The LO source must float at DC: the channel sets the LO common mode to VQB, 2.31 V at tt and 3.3 V (2.05 to 2.54 V over corners and supply), through 3 kohm of rppd on each pin. A source that forces its own common mode moves the quad's operating point and is not supported. Each pin also has 0.2 pF to VQB, which is decoupled by 1 pF, to hold the pins' common mode at 2 f_LO |
-| BBP, BBN | out | baseband, common mode VDD - 0.8 V, for a 2 pF differential load |
+| BBP, BBN | out | baseband, common mode VDD - 0.8 V, for a 2 pF load connected between BBP and BBN. Capacitance from either pin to ground lowers the phase margin of the mixer's common-mode loop, which falls below 45 degrees at slow with 2 pF from each pin to ground |
 | IREF | in | 50 uA sunk into the channel, constant over temperature |
 | TRIM0 to TRIM4 | in | static CMOS levels, 0 or VDD; TRIM4 is the MSB, code 16 (10000) applies no correction, and the output offset rises by about 0.625 mV a code |
 | PD | in | static CMOS, 0 or VDD. High powers the channel down; an on-chip pull-up under 1 uA holds an undriven pin there |
 | FAST | in | static CMOS, 0 or VDD. High selects the fast-settling loop; an on-chip pull-down under 1 uA holds an undriven pin in normal mode |
+
+Every bench puts its 2 pF across BBP and BBN. The mixer's common-mode loop sees none of that
+capacitance and all of the capacitance to ground: with 2 pF from each pin to ground in its
+place, its phase margin read 31.9 degrees at slow (loops bench with the fixture's load
+changed, run by hand at 052df85), against the 45 degrees of the row pm_cm_mixer.
 
 ## Modes
 
