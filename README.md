@@ -26,9 +26,9 @@ for fast settling after wake-up or a gain step (FAST).
 
 ## Results
 
-The channel figures below are from the clean-clone CI run of commit 748ed8a (2026-12-24, `bash
+The channel figures below are from the clean-clone CI run of commit 8211d65 (2026-12-24, `bash
 .ci/run` with an empty HOME on 8 cores), in which every configuration ended SIGNOFF PASS, with
-PD and FAST low on every specification row.
+PD and FAST low on every specification row but the modes' own.
 Every channel bench simulates the offset core, the gm_stage and the switching quad extracted
 from their layouts with wire capacitance, and the bias cell, common-mode loop and trim DAC on
 their schematics (signoff tags such figures schematic). The corners are tt (3.3 V, 27 C), slow
@@ -37,14 +37,14 @@ fixed-seed samples a corner. The model and settle rows are figures of the Verilo
 
 | Row | Limit | Figure | Bench, view |
 |---|---|---|---|
-| residual offset after trim, code held over supply and temperature | at most 2 mV | 0.329 mV (slow, sample 4; 30 parts) | trim, extracted blocks |
-| same, typical process alone | at most 2 mV | 0.276 mV (10 parts) | trim, extracted blocks |
-| offset before trim, printed | none | up to 1.51 mV | trim, extracted blocks |
+| residual offset after trim, code held over supply and temperature | at most 2 mV | 0.307 mV (fast, sample 10; 30 parts) | trim, extracted blocks |
+| same, typical process alone | at most 2 mV | 0.285 mV (10 parts) | trim, extracted blocks |
+| offset before trim, printed | none | up to 1.56 mV | trim, extracted blocks |
 | suppression of a 20 mV load-mismatch offset | at least 40 dB | 82.4 dB (fast) | suppress, extracted blocks |
 | suppression of +50 and -50 mV, the smaller | at least 40 dB | 82.2 dB (fast) | suppress, extracted blocks |
 | conversion gain, 5.25 GHz to 10 MHz, 2 pF, extracted RF core | at least 20 dB | 24.94, 27.36 and 22.05 dB (tt, slow, fast) | gain, extracted blocks |
 | same, RF core on its schematic (record) | none | 25.14, 27.56 and 22.25 dB (tt, slow, fast) | make gain-views at e26c06f |
-| baseband flatness, 312.5 kHz against 10 MHz | at most 1 dB | 0.43 dB (slow) | flat, extracted blocks |
+| baseband flatness, 312.5 kHz against 10 MHz | at most 1 dB | 0.44 dB (slow) | flat, extracted blocks |
 | largest npn13G2 collector-emitter at 3.6 V, in operation and in power-down | at most 1.5 V | 1.33 V in operation (fast); 1.09 V with PD high (fast, row pd_vce_max) | vce and pd, extracted blocks |
 | largest npn13G2 base-collector forward voltage, own supply (printed) | none | 0.55 V (slow, 3.0 V) | vce, extracted blocks |
 | phase margin, offset loop | at least 55 deg | 89.8 deg (slow) | loops, extracted blocks |
@@ -54,8 +54,8 @@ fixed-seed samples a corner. The model and settle rows are figures of the Verilo
 | phase margin, integrator loop | at least 45 deg | 61.3 deg (fast) | loops, extracted blocks |
 | phase margin, bias tail amplifier | at least 45 deg | 86.5 deg (slow) | loops, extracted blocks |
 | phase margin, bias bandgap amplifier | at least 45 deg | 64.1 deg (slow) | loops, extracted blocks |
-| start-up on 1 and 100 us ramps, 10 parts a corner | at most 10 us | 1.56 us (slow, sample 9); outputs within 16.1 mV of VDD - 0.8 V | startup, extracted blocks |
-| start-up with IREF 10 us after VDD (stretch) | none | up to 2.07 us (fast, sample 10); all 30 runs finish at reltol 1e-5 | startup, extracted blocks |
+| start-up on 1 and 100 us ramps, 10 parts a corner | at most 10 us | 1.55 us (slow, sample 9); outputs within 15.8 mV of VDD - 0.8 V | startup, extracted blocks |
+| start-up with IREF 10 us after VDD (stretch) | none | up to 2.06 us (fast, sample 10); all 30 runs finish at reltol 1e-5 | startup, extracted blocks |
 | supply current at typical, 3.3 V | at most 6 mA | 4.22 mA | idd, extracted blocks |
 | model high-pass corner against transistors, tt | within 15% | 0.65% | model, the model against the extracted channel |
 | LO leakage offset (stretch, printed) | none | 2.96 mV at tt | leak, extracted blocks |
@@ -71,15 +71,15 @@ Rows of the modes, from the same run (signoff/channel.toml, the project's own ro
 
 | Row | Limit | Figure | Bench, view |
 |---|---|---|---|
-| supply current, PD high, IREF applied and not counted | at most 5 uA | 0.061 uA (fast) | pd, extracted blocks |
+| supply current, PD high, IREF applied and not counted | at most 5 uA | 0.062 uA (fast) | pd, extracted blocks |
 | same, PD undriven (1 Mohm to mid-rail) | at most 5 uA | 2.48 uA (fast) | pd, extracted blocks |
-| largest npn13G2 collector-emitter, PD high and then undriven, 3.6 V | at most 1.5 V | 1.09 V (fast), the bias cell's start-up sense devices; gm_stage 0.12 V, quad 0.51 V at most | pd, extracted blocks |
+| largest npn13G2 collector-emitter, PD high and then undriven, 3.6 V | at most 1.5 V | 1.09 V (fast), the bias cell's start-up sense devices (1.06 and 1.03 V at tt and slow) | pd, extracted blocks |
 | high-pass corner, FAST high | 330 to 900 kHz | 475 to 496 kHz (fast, tt) | fast, extracted blocks |
 | phase margin, offset loop, FAST high | at least 55 deg | 87.0 deg (slow) | fast, extracted blocks |
 | 20 mV offset step settled to 1 mV, FAST high | at most 1.5 us | 1.01 us (fast) | fast, extracted blocks |
-| offset step when FAST falls, 10 parts a corner | at most 0.5 mV | 0.041 mV (slow, sample 6) | fast, extracted blocks |
+| offset step when FAST falls, 10 parts a corner | at most 0.5 mV | 0.040 mV (slow, sample 4) | fast, extracted blocks |
 | high-pass corner, FAST undriven, against FAST low | at most 10% | 8e-5 % (fast) | fast, extracted blocks |
-| wake-up, PD falls with FAST high for 5 us, 10 parts a corner | at most 10 us | 3.10 us (slow, sample 2) | wake, extracted blocks |
+| wake-up, PD falls with FAST high for 5 us, 10 parts a corner | at most 10 us | 2.62 us (fast, sample 3) | wake, extracted blocks |
 | model fast high-pass corner against transistors, tt | within 15% | 10.2% | model, the model against the extracted channel |
 | wake-up on the model (stretch) | at most 10 us | 2.74 us (fast) | settle, model |
 
@@ -97,7 +97,9 @@ saturation margin by the suppress bench at every corner (cm_margin_v). The vce b
 the 2 f_LO common-mode ripple at the outputs, the LO pins and CP/CN. A .noise figure from this kit
 is an estimate, since the kit's rhigh and sg13_hv noise models are known to be weak. Every row
 of the specification is built and met. signoff/pending, which `make test` prints before the
-runs, holds only the CI run time, which is over its target. The case with IREF arriving 10 us
+runs, holds the CI run time, which is over its target, and the quad's collector-emitter voltage
+during wake-up and power-up transients, which no row reads yet and which exceeds 1.5 V for
+a short time (doc/failures.md). The case with IREF arriving 10 us
 after VDD, and the wake-up, run at reltol 1e-5: at 1e-4 ngspice's step control lost the
 saturation edge of the gm_stage as the tail current arrived ahead of the quad's base bias, and
 3 to 6 of 10 runs at fast stopped (doc/failures.md). The pd bench reads the whole channel at its
@@ -112,7 +114,7 @@ Records made outside CI, each by its make target and committed with its generato
 | trim of 100 mismatched parts at tt (doc/mismatch.md) | `make mismatch` | worst residual 0.41 mV; 0.94 mV sigma before trim; made at a745cd2 with the RF core on its schematics and not run again since |
 | offset against all 32 codes at -40, 27 and 105 C on one part (doc/trim_sweep.md) | `make sweep` | step 0.589, 0.596 and 0.608 mV a code; a by-hand run on the schematic blocks, made at a745cd2 |
 | the model against the transistors at tt (doc/model_check.md) | `make model-check` | high-pass corner 30.06 kHz against 30.23 kHz (0.57%, schematic core); offset against code within 0.88 LSB of make sweep's part |
-| every figure above, tagged model, schematic or extracted, with its plots (doc/datasheet.md) | `make datasheet` | made from the clean-clone CI run of db90b92; it names the channel's run by dfe1af1, the last commit before that report was written, which changed only doc/crossings.md |
+| every figure above, tagged model, schematic or extracted, with its plots (doc/datasheet.md) | `make datasheet` | made from the clean-clone CI run of 8211d65 |
 
 ## The drawn blocks
 
@@ -207,7 +209,7 @@ with FAST high, and the model bench compares the fast high-pass corner with the 
 (FAST high, the band read at 5 MHz). The settle bench also times a wake-up: the power-up start
 with FAST high for 5 us. The model's one-pole OTA adds about 14 ns to the integrator's time
 constant, which the transistors do not show, so the model reads the fast corner 10.2% low at
-tt (model bench, CI run of 748ed8a).
+tt (model bench, CI run of 8211d65).
 
 ## Ports
 
@@ -250,9 +252,9 @@ is settled in fast mode: the host holds FAST high for 5 us after PD falls, then 
 In fast mode (FAST high) a 16.5 kohm rhigh R_f, about R_in/17, joins each 280 kohm R_in through
 a 27u/0.45u PMOS switch at the BBP/BBN end. R_in drops out at DC, so the suppression, the
 residual after trim and the trim code do not change with FAST. The high-pass corner rises from
-30 kHz to 475 to 496 kHz (fast bench, CI run of 748ed8a). FASTB rises in about 80 ns as FAST
+30 kHz to 475 to 496 kHz (fast bench, CI run of 8211d65). FASTB rises in about 80 ns as FAST
 falls (wake bench at fast, a copy of one sample's run folder), so leaving fast mode moves the
-outputs' common mode by 6 to 21 mV (wake bench, same CI run), inside the wake-up's 30 mV band.
+outputs' common mode by 5 to 17 mV (wake bench, same CI run), inside the wake-up's 30 mV band.
 
 ## Use
 
@@ -291,17 +293,16 @@ everything that failed is on the pending list. .ci/run installs what the project
 `make test`, which builds the layouts from source first and runs the four configurations side
 by side.
 
-On a clean clone of 748ed8a with an empty HOME, on 8 cores, that run took 41.8 minutes and 325
+On a clean clone of 8211d65 with an empty HOME, on 8 cores, that run took 41.5 minutes and 319
 CPU-minutes (user and system), and all four configurations ended SIGNOFF PASS. The channel's
-spec check took 2445 s and its three planted faults 37 s, the gm_stage's spec check 792 s and
-the switching quad's 712 s. By the time stamps of the channel's run folders, the shares of its
-benches were: trim 37% (30 parts), startup 23% (90 runs), vce 12% (6 runs), wake 12% (30 runs),
-gain 6%, suppress 4%, fast 3% (36 runs), leak 2%, and noise, pd, settle, loops, model, flat and
-idd together 2%. The run before it, of 140ac6f (start-up and wake-up all at reltol 1e-5),
-took 32.9 minutes and 253 CPU-minutes; the switching quad's unchanged spec check took 528 s
-there against 712 s here, so the machine ran about a third slower during the later run. Both
-are over the 30 minutes and 150 CPU-minutes that CI should take, as is the last clean-clone
-run, of 54eb669 (38.2 minutes, 296 CPU-minutes, every configuration SIGNOFF PASS), and they
-stand in signoff/pending; doc/failures.md lists what was tried.
+spec check took 2411 s and its three planted faults 39 s, the gm_stage's spec check 679 s and
+the switching quad's 548 s. By the time stamps of the channel's run folders in the run of
+748ed8a, the shares of its benches were: trim 37% (30 parts), startup 23% (90 runs), vce 12%
+(6 runs), wake 12% (30 runs), gain 6%, suppress 4%, fast 3% (36 runs), leak 2%, and noise, pd,
+settle, loops, model, flat and idd together 2%; the pd bench now also runs at 3.6 V at tt and
+slow for its Vce row. Earlier clean-clone runs took 38.2 minutes and 296 CPU-minutes (54eb669),
+41.8 and 325 (748ed8a) and 32.9 and 253 (140ac6f), on a machine whose load varied by about a
+third between runs. Every one is over the 30 minutes and 150 CPU-minutes that CI should take,
+and they stand in signoff/pending; doc/failures.md lists what was tried.
 
 The channel has no on-chip logic (the trim bits are pins), so there is no logic bench or flow.

@@ -477,7 +477,8 @@ The CI run of 748ed8a with both took 41.8 minutes and 325 CPU-minutes, but the s
 unchanged spec check took 712 s there against 528 s in the run before, so the machine was about
 a third slower and the two runs do not compare; by its run folders the start-up bench's share
 fell from 25% to 23% of the channel. The trim (37%, about 4 CPU-minutes a part in that run) is
-the next place to look: its part took about 70 CPU-seconds before the modes.
+the next place to look: its part took about 70 CPU-seconds before the modes. The run of 8211d65, with
+the power-down pull-ups and the pd bench's Vce row, took 41.5 minutes and 319 CPU-minutes.
 
 ## Modes at the corner crossings: one release run without an operating point
 `make crossings` was not run again after the modes were added. The pd, fast and wake benches
@@ -521,7 +522,8 @@ within a few hundred millivolts of it: on the pd bench the gm_stage reads at mos
 the quad 0.51 V at tt, slow and fast, and the largest Vce is the bias cell's start-up sense
 devices (collector SC, held by the cascode XMN12 at V(IREF) less a threshold), 1.03 to 1.09 V.
 A DC point of the bias cell alone with PD high puts SC at 0.93 to 1.21 V over the three corners
-and the crossings ff, bcs, -40 C and ss, wcs, 105 C, and near 0 V with IREF removed.
+and the crossings ff, bcs, -40 C and ss, wcs, 105 C, and near 0 V with IREF removed. The clean-clone
+CI run of 8211d65 reads the row pd_vce_max at 1.06, 1.03 and 1.09 V (tt, slow, fast).
 
 ## Wake-up and power-up: the quad above 1.5 V for a short time (not fixed)
 While checking the pull-ups, the wake bench was run by hand at tt, slow and fast with every
