@@ -68,19 +68,17 @@ foreach emitter en1 en2 en3 en4
   let vce_gm = (vce_gm+next+abs(vce_gm-next))/2
 end
 let vce_quad = abs(v(xdut.xcore.xquad.x)-v(xdut.xcore.xquad.mid))
-let next = abs(v(bbp)-cp)
-let vce_quad = (vce_quad+next+abs(vce_quad-next))/2
-let next = abs(v(bbn)-cp)
-let vce_quad = (vce_quad+next+abs(vce_quad-next))/2
-let next = abs(v(bbp)-cn)
-let vce_quad = (vce_quad+next+abs(vce_quad-next))/2
-let next = abs(v(bbn)-cn)
-let vce_quad = (vce_quad+next+abs(vce_quad-next))/2
-let vce_bias = abs(v(xdut.xcore.xbias.na))
-let next = abs(v(xdut.xcore.xbias.nq))
-let vce_bias = (vce_bias+next+abs(vce_bias-next))/2
-let next = abs(v(xdut.xcore.xbias.sc))
-let vce_bias = (vce_bias+next+abs(vce_bias-next))/2
+foreach collector bbp bbn
+  foreach emitter xdut.xcore.cp xdut.xcore.cn
+    let next = abs(v($collector)-v($emitter))
+    let vce_quad = (vce_quad+next+abs(vce_quad-next))/2
+  end
+end
+let vce_bias = 0
+foreach collector na nq sc
+  let next = abs(v(xdut.xcore.xbias.$collector))
+  let vce_bias = (vce_bias+next+abs(vce_bias-next))/2
+end
 let vce = (vce_gm+vce_quad+abs(vce_gm-vce_quad))/2
 let vce = (vce+vce_bias+abs(vce-vce_bias))/2
 meas tran vce_max_v max vce from=2u to=41u
