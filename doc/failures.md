@@ -523,11 +523,12 @@ the quad 0.51 V at tt, slow and fast, and the largest Vce is the bias cell's sta
 devices (collector SC, held by the cascode XMN12 at V(IREF) less a threshold), 1.03 to 1.09 V.
 A DC point of the bias cell alone with PD high puts SC at 0.93 to 1.21 V over the three corners
 and the crossings ff, bcs, -40 C and ss, wcs, 105 C, and near 0 V with IREF removed. The clean-clone
-CI run of 8211d65 reads the row pd_vce_max at 1.06, 1.03 and 1.09 V (tt, slow, fast).
+CI run of 8211d65 reads the row pd_vce_max at 1.06, 1.03 and 1.09 V (tt, slow, fast), and the
+pd bench at 3.6 V by hand at 4d1da10 reads 0.92 V at ff, bcs, -40 C and 1.21 V at ss, wcs, 105 C.
 
 ## Wake-up and power-up: the quad above 1.5 V for a short time (not fixed)
 While checking the pull-ups, the wake bench was run by hand at tt, slow and fast with every
-npn13G2's Vce saved (one run each, no mismatch). After PD falls the quad reads up to 2.57 V at
+npn13G2's Vce saved (one run each, no mismatch, on the circuits of 052df85). After PD falls the quad reads up to 2.57 V at
 fast for about 8 ns, as the tails come up before the quad's base bias, and then 1.55 to 1.57 V
 for 1.4 us while the common-mode loop brings BBP and BBN down from VDD. At tt it is above 1.5 V
 for 20 ns (2.13 V at most), at slow (3.0 V) for 2 ns. The start-up bench on a 1 us ramp read
