@@ -19,13 +19,11 @@ bdrive pd 0 i=(v(pd)-v(vdd)*v(drive_level))*v(drive_g)
 .control
 set project = $ROOT
 source $project/benches/solve.ngspice
+source $project/benches/vce_save.ngspice
+save $vce_nodes
 save vsense#branch vpin#branch pd vdd
 + xdut.xcore.itail xdut.xcore.igm xdut.xcore.iquad xdut.xcore.iota xdut.xcore.icm xdut.tail xdut.gap
 + xdut.xcore.xbias.pg xdut.xcore.xbias.tg
-+ bbp bbn xdut.xcore.cp xdut.xcore.cn xdut.xcore.xgm.nb1 xdut.xcore.xgm.nb2
-+ xdut.xcore.xgm.ep1 xdut.xcore.xgm.ep2 xdut.xcore.xgm.ep3 xdut.xcore.xgm.ep4
-+ xdut.xcore.xgm.en1 xdut.xcore.xgm.en2 xdut.xcore.xgm.en3 xdut.xcore.xgm.en4
-+ xdut.xcore.xquad.x xdut.xcore.xquad.mid xdut.xcore.xbias.na xdut.xcore.xbias.nq xdut.xcore.xbias.sc
 tran 10n 41u
 
 * each phase averaged over its last 5 us
@@ -52,35 +50,8 @@ meas tran pmos_line_v max pmos_lines from=16u to=21u
 let nmos_line_uv = nmos_line_v*1e6
 let pmos_line_uv = pmos_line_v*1e6
 
-* Every npn13G2's collector-emitter voltage by its magnitude, so that an inverted device counts
-* too, from 1 us after PD rose to the end of the undriven phase. The bandgap diodes (NA, NQ)
-* and the start-up sense devices (SC) of the bias cell have their emitters on VSS. The larger
-* of two is (a + b + |a - b|) / 2.
-let cp = v(xdut.xcore.cp)
-let cn = v(xdut.xcore.cn)
-let vce_gm = abs(v(xdut.xcore.xgm.nb1)-v(xdut.xcore.xgm.nb2))
-foreach emitter ep1 ep2 ep3 ep4
-  let next = abs(cp-v(xdut.xcore.xgm.$emitter))
-  let vce_gm = (vce_gm+next+abs(vce_gm-next))/2
-end
-foreach emitter en1 en2 en3 en4
-  let next = abs(cn-v(xdut.xcore.xgm.$emitter))
-  let vce_gm = (vce_gm+next+abs(vce_gm-next))/2
-end
-let vce_quad = abs(v(xdut.xcore.xquad.x)-v(xdut.xcore.xquad.mid))
-foreach collector bbp bbn
-  foreach emitter xdut.xcore.cp xdut.xcore.cn
-    let next = abs(v($collector)-v($emitter))
-    let vce_quad = (vce_quad+next+abs(vce_quad-next))/2
-  end
-end
-let vce_bias = 0
-foreach collector na nq sc
-  let next = abs(v(xdut.xcore.xbias.$collector))
-  let vce_bias = (vce_bias+next+abs(vce_bias-next))/2
-end
-let vce = (vce_gm+vce_quad+abs(vce_gm-vce_quad))/2
-let vce = (vce+vce_bias+abs(vce-vce_bias))/2
+* every npn13G2's collector-emitter voltage, from 1 us after PD rose to the end of the undriven phase
+source $project/benches/vce_read.ngspice
 meas tran vce_max_v max vce from=2u to=41u
 meas tran vce_gm_v max vce_gm from=2u to=41u
 meas tran vce_quad_v max vce_quad from=2u to=41u

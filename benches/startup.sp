@@ -31,6 +31,10 @@ vlate late 0 {iref_delay > 0 ? 1 : 0}
 .tran 10n {stop} 0 50n uic
 
 .control
+set project = $ROOT
+source $project/benches/vce_save.ngspice
+save $vce_nodes
+
 * At reltol 1e-4 a late IREF stopped 3 to 5 of 10 fast runs on a too-small timestep, about
 * 145 ns after IREF, where the tail current comes up ahead of the quad's base bias and drives
 * the gm_stage's transistors into saturation within 10 ns. Tighter, the step control follows
@@ -74,5 +78,13 @@ else
   let q1_ua = q1[final]*1e6
   let startup_ua = @n.xdut.xcore.xbias.xmp18.nsg13_hv_pmos[ids][final]*1e6
   print settle_us vcm_error_mv idd_ma iref_ua iref_above_vdd_mv q1_ua startup_ua
+
+  * every npn13G2's collector-emitter voltage over the whole run, the ramp included
+  source $project/benches/vce_read.ngspice
+  meas tran vce_max_v max vce
+  meas tran vce_gm_v max vce_gm
+  meas tran vce_quad_v max vce_quad
+  meas tran vce_bias_v max vce_bias
+  print vce_max_v vce_gm_v vce_quad_v vce_bias_v
 end
 .endc

@@ -33,6 +33,9 @@ vstop stop 0 {stop*1e6}
 .tran 10n {stop} 0 50n uic
 
 .control
+set project = $ROOT
+source $project/benches/vce_save.ngspice
+save $vce_nodes
 save bbp bbn vdd pd_time fast_time stop vsense#branch
 run
 let final = length(time)-1
@@ -75,5 +78,14 @@ else
   let pd_ua = pd_supply*1e6
   let idd_ma = i(vsense)[final]*1e3
   print settle_us cm_worst_mv offset_worst_mv cm_after_fast_mv offset_after_fast_mv offset_end_mv pd_ua idd_ma
+
+  * every npn13G2's collector-emitter voltage from the moment PD fell to the end
+  source $project/benches/vce_read.ngspice
+  let pd_at = pd_us*1e-6
+  meas tran vce_max_v max vce from=$&pd_at
+  meas tran vce_gm_v max vce_gm from=$&pd_at
+  meas tran vce_quad_v max vce_quad from=$&pd_at
+  meas tran vce_bias_v max vce_bias from=$&pd_at
+  print vce_max_v vce_gm_v vce_quad_v vce_bias_v
 end
 .endc
