@@ -3,8 +3,8 @@
 * OB/OBG and BO/BOG are the two amplifier outputs and the gates they drive, joined
 * outside the cell so that the loops bench can open them.
 * PD and FAST are the channel's mode pins. The cell holds both pin receivers and gives
-* PDB (high in operation) to the switching quad's divider switch and the RF core's power-down
-* pull-ups, and FASTB (low in fast mode) to the offset core's fast-mode switches.
+* PDB (high while the RF core runs) to the switching quad's divider switch and the RF core's
+* power-down pull-ups, and FASTB (low in fast mode) to the offset core's fast-mode switches.
 
 * reference diode, long L for matching, R1 gives 0.5 V at 50 uA
 * IREF runs through R1 in the diode's source, so V(VA) = IREF R1 with no mirror error
@@ -14,7 +14,7 @@ XR1 VA VSS VSS rppd w=1u l=38.4u
 
 * degenerated NMOS copy of IREF, same sizes as XMN1 and R1
 XMN2 PG IREF NS2D VSS sg13_hv_nmos w=20u l=2u ng=2 as=7.6p ad=7.6p ps=41.52u pd=41.52u
-XMN2C NS2D PDB NS2 VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u $ cuts the copy in power-down, or PG's pull-up would carry its 50 uA
+XMN2C NS2D RUN NS2 VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u $ cuts the copy in power-down, or PG's pull-up would carry its 50 uA
 XR2 NS2 VSS VSS rppd w=1u l=38.4u
 
 * PMOS reference, 10 uA a finger
@@ -192,31 +192,79 @@ XC3 VCMREF VDD cap_cmim w=26u l=26u
 * 1.2 and 1.8 uA. The first inverter's narrow PMOS sets its threshold near the NMOS
 * threshold, below the undriven level, and at that level it draws about 2 uA at fast while
 * it still gives 14 to 39 uA with the pin low.
-* Two more inverters give PDI (high in power-down) and PDB. Gmin stepping lifts the strongest
-* pull-ups first, so PDI's PMOS is weaker than PDN's: PDN then rises first and PDI stays low.
-* The other way round (PDN's PMOS at 0.5u/20u, then PDI's at 2u/0.5u), the channel sat in
-* power-down half-way through gmin stepping, with its bandgap at zero current, and operating
-* points failed at slow and at three corner crossings.
+* Two more inverters give PDI (high in power-down) and RUN (high in operation). Gmin stepping
+* lifts the strongest pull-ups first, so PDI's PMOS is weaker than PDN's: PDN then rises first
+* and PDI stays low. The other way round (PDN's PMOS at 0.5u/20u, then PDI's at 2u/0.5u), the
+* channel sat in power-down half-way through gmin stepping, with its bandgap at zero current,
+* and operating points failed at slow and at three corner crossings.
 XMPDU PD VSS VDD VDD sg13_hv_pmos w=0.5u l=80u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ pull-up, under 1 uA
 XMPD1P PDN PD VDD VDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ narrow, sets a low threshold
 XMPD1N PDN PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMPD2P PDI PDN VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ weaker than XMPD1P
 XMPD2N PDI PDN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMPD3P PDB PDI VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ drives the PMOS pulls, the cut switch and the RF core's switches
-XMPD3N PDB PDI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMPD3P RUN PDI VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ drives PG's pull-up and the cut switch
+XMPD3N RUN PDI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+
+* RF core release
+* After PD falls, and on power-up, the gm_stage and the switching quad stay in power-down until
+* the bandgap carries about half its current (45 to 60% of VCMREF's drop at tt, slow and fast, wake bench at 3.6 V).
+* Before then VCMREF sits near VDD, and the common-mode loop would hold the loads near VDD
+* while the quad carries its current.
+* XMRS, at 3u of XMP14's 5u, copies 0.6 of the bandgap's unit current, VCMREF's, into READY
+* against XMRR's 2 uA (XMN13's copy of XMP21) and the pull-down XMRU1-4, which holds the RF
+* core off with no IREF; RDYN is READY inverted. READY has no hysteresis: a latch there gives
+* the operating point a fold that gmin stepping does not pass. The PMOS copy pulls READY up and
+* the NMOS reference down, so that gmin stepping, which turns the PMOS on first, finds the RF
+* core running; the other way round the gm bench found no operating point at slow.
+XMRS READY BD VDD VDD sg13_hv_pmos w=3u l=5u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u $ 0.6 of XMP14
+XMRR READY SB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ 2 uA, as XMN13
+XMRU1 READY VDD RU1 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ pull-down, under 1 uA
+XMRU2 RU1 VDD RU2 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMRU3 RU2 VDD RU3 VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMRU4 RU3 VDD VSS VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMRD0P RDYN READY VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ weak, as XMPD2P
+XMRD0N RDYN READY VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* RFON = NOR(PDI, RDYN) is high once the RF core may run. RFOFF, its inverse, releases the RF
+* core's current lines (IQUAD, IGM, ITAIL and the tail amplifier) at once, while PDB still holds
+* the bases of the gm_stage (VB) and of the quad (VQB, Y) at VDD. With both bases there, every
+* npn13G2 of the stack sits within about one Vbe of its neighbours whatever its current, and
+* the loads fall to VCMREF under the common-mode loop. Released with the bases at their
+* operating levels, the quad would carry its first few hundred microamperes with its
+* collectors still near VDD.
+* RDYN, RFOFF and RFDI, low in operation, have weak PMOS, as PDI has: gmin stepping then lifts
+* READY, RFON, DLY and PDB first and finds the RF core running. With 2u/0.5u PMOS there, the
+* trim bench's operating point failed at fast.
+XMRO1P RO1 PDI VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMRO2P RFON RDYN RO1 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMRO1N RFON PDI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMRO2N RFON RDYN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMRI1P RFOFF RFON VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ weak, as XMPD2P
+XMRI1N RFOFF RFON VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* PDB follows 0.32 to 0.47 us later (same runs), once the tail current has come up
+* and the loads have come down with VCMREF: 2 uA from PG charges 1 pF on DLY to the next
+* inverter's threshold, and RFOFF empties it at once.
+XMRD1 RDS PG VDD VDD sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ 2 uA
+XMRD2 DLY RFOFF RDS VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMRD3 DLY RFOFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XCRD DLY VSS cap_cmim w=26u l=26u
+XMRI2P RFDI DLY VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ weak, as XMPD2P
+XMRI2N RFDI DLY VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMRI3P PDB RFDI VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ drives the RF core's switches
+XMRI3N PDB RFDI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * power-down pulls: NMOS bias lines and both amplifier outputs to VSS, PMOS gate lines to VDD
 * Nothing drives these lines in power-down, so minimum switches hold them; off, each leaks
-* under a nanoampere into lines that carry 20 uA or more.
-XMPLG IGM PDI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMPLQ IQUAD PDI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* under a nanoampere into lines that carry 20 uA or more. The RF core's lines (IQUAD, IGM,
+* ITAIL, the tail amplifier's output and its gate line TG) follow RFOFF and RFON above.
+XMPLG IGM RFOFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMPLQ IQUAD RFOFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMPLO IOTA PDI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMPLC ICM PDI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMPLT ITAIL PDI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMPLA OBG PDI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMPLT ITAIL RFOFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMPLA OBG RFOFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMPLB BOG PDI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XMPLP PG PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XMPLR TG PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMPLP PG RUN VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMPLR TG RFON VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * fast-mode pin receiver
 * A weak pull-down, four 100 um gates in series, holds an undriven FAST in normal mode. With
@@ -262,5 +310,12 @@ CW20 SD VSS 5f
 CW21 SB VSS 5f
 CW22 PDB VSS 10f
 CW23 PDI VSS 10f
+CW25 RUN VSS 10f
+CW26 RDYN VSS 5f
+CW31 READY VSS 5f
+CW27 RFON VSS 5f
+CW28 RFOFF VSS 5f
+CW29 DLY VSS 5f
+CW30 RFDI VSS 5f
 CW24 FASTB VSS 5f
 .ends bias_cell

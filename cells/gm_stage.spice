@@ -2,6 +2,8 @@
 .subckt gm_stage VDD VSS RFP RFN ITAIL IGM CP CN PDB
 * PDB is high in operation. Low, it lifts VB to VDD, so that the bases, emitters and
 * collectors of the stack sit near VDD with no current and no npn13G2 holds the supply.
+* On release the bias cell starts the tail current 0.3 to 0.5 us before PDB rises, so the
+* stack takes its first current with its bases at VDD.
 
 * tail reference, 12u fingers throughout so the 62:4 ratio is exact
 XMREF ITAIL ITAIL VSS VSS sg13_hv_nmos w=48u l=1u ng=4 as=13.68p ad=9.12p ps=74.28u pd=49.52u
@@ -24,7 +26,7 @@ XQB NB1 NB1 NB2 VSS npn13G2 Nx=1
 XRG NB2 VSS VSS rppd w=1u l=19.61u b=5
 XMF VDD IGM VB VSS sg13_hv_nmos w=120u l=1u ng=12 as=26.6p ad=22.8p ps=145.32u pd=124.56u
 XMFS VB ITAIL VSS VSS sg13_hv_nmos w=12u l=1u ng=1 as=4.56p ad=4.56p ps=24.76u pd=24.76u
-XMPU VB PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ power-down pull-up, leakage only
+XMPU VB PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ power-down pull-up, off in operation
 
 * base feeds, 2 kohm against the 50 ohm source
 XRBP VB BP VSS rppd w=1u l=7.7u

@@ -2,7 +2,9 @@
 .subckt switch_quad VDD VSS LOP LON CP CN BBP BBN IQUAD PDB
 * PDB is high in operation. Low, it opens the mid-span divider, the block's one path from
 * VDD to VSS that no bias line turns off, and lifts VQB and Y to VDD so that the quad's bases
-* do not float and the follower XMPF is off.
+* do not float and the follower XMPF is off. On release the bias cell starts IQUAD and the
+* tail current 0.3 to 0.5 us before PDB rises, so the quad takes its first current with its
+* bases at VDD and its own PMOS sources already on.
 
 * quad
 XQ1 BBP LOP CP VSS npn13G2 Nx=2
@@ -49,7 +51,7 @@ XQR X X MID VSS npn13G2 Nx=1
 XMPD X Y Y VDD sg13_hv_pmos w=20u l=1u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
 XMPF VQB Y VSS VDD sg13_hv_pmos w=20u l=1u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
 
-* power-down pull-ups, leakage only
+* power-down pull-ups, off in operation
 * Y is lifted as well, since after a supply ramp in power-down it would sit low and turn XMPF
 * on against XMPU.
 XMPU VQB PDB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u

@@ -386,3 +386,9 @@ three drawn blocks extracted, at fast unless a row says otherwise.
      - With PD high the RF stack's bases floated: 2.01 to 2.55 V on the gm_stage at 3.6 V.
      - PMOS pull-ups on PDB hold VB, VQB and Y at VDD.
      - pd bench, row pd_vce_max.
+   * - R34
+     - high
+     - Wake-up and power-up at 3.6 V: 2.57 V on the quad.
+     - The RF core starts once the bandgap runs: its current first, its bases held at VDD
+       0.3 to 0.5 us longer.
+     - Rows wake_vce_max and startup_vce_max.

@@ -41,8 +41,8 @@ MODE_PINS = [  # pin, low, high, undriven
     ["FAST", "normal offset loop (30 kHz high-pass corner)", "fast settling (R_f joins each R_in, about 17 times the corner)",
      "normal (pull-down under 1 uA)"],
 ]
-MODE_ROWS = ["pd_current", "pd_undriven", "pd_vce_max", "fast_hp_corner", "pm_offset_fast", "fast_settle",
-             "fast_release_step", "fast_undriven", "wake_up", "model_fast_hp_corner", "model_wake_settle"]
+MODE_ROWS = ["pd_current", "pd_undriven", "pd_vce_max", "wake_vce_max", "startup_vce_max", "fast_hp_corner",
+             "pm_offset_fast", "fast_settle", "fast_release_step", "fast_undriven", "wake_up", "model_fast_hp_corner", "model_wake_settle"]
 GAIN_HEADER = "| Corner | Schematic (dB) | Extracted (dB) | Layout cost (dB) | With wire resistance (dB) |"
 
 
@@ -328,7 +328,8 @@ def document(data):
         "The worst figure of each row over its corners and samples, and where it was found; a row with no limit gives its",
         "largest.", "", table(["Row", "Limit", "Figure", "Unit", "Where", "View", "Status", "Run"], data["rows"]), "",
         "The 1.5 V collector-emitter limit at 3.6 V covers every npn13G2 in operation (vce_max, gm_vce_max and",
-        "quad_vce_max, LO and RF running) and in power-down (pd_vce_max, PD high).", "",
+        "quad_vce_max, LO and RF running), in power-down (pd_vce_max, PD high), and through wake-up and power-up",
+        "(wake_vce_max from PD falling, startup_vce_max over a 1 us supply ramp and after it).", "",
         "Figures of the drawn blocks' layouts:", "", table(["Figure", "Value", "Run"], data["figures"]), "",
         "## Pins and modes", "",
         "Both mode pins are static CMOS inputs, 0 or VDD, like the trim bits. The host holds FAST high for 5 us after PD",

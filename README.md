@@ -45,7 +45,7 @@ fixed-seed samples a corner. The model and settle rows are figures of the Verilo
 | conversion gain, 5.25 GHz to 10 MHz, 2 pF, extracted RF core | at least 20 dB | 24.94, 27.36 and 22.05 dB (tt, slow, fast) | gain, extracted blocks |
 | same, RF core on its schematic (record) | none | 25.14, 27.56 and 22.25 dB (tt, slow, fast) | make gain-views at e26c06f |
 | baseband flatness, 312.5 kHz against 10 MHz | at most 1 dB | 0.44 dB (slow) | flat, extracted blocks |
-| largest npn13G2 collector-emitter at 3.6 V, in operation and in power-down | at most 1.5 V | 1.33 V in operation (fast); 1.09 V with PD high (fast, row pd_vce_max) | vce and pd, extracted blocks |
+| largest npn13G2 collector-emitter at 3.6 V, in operation, in power-down and through wake-up and power-up | at most 1.5 V | 1.33 V in operation (fast); 1.09 V with PD high (fast, row pd_vce_max); WAKEVCE from PD falling (fast, row wake_vce_max); STARTVCE over a 1 us power-up ramp (fast, row startup_vce_max) | vce, pd, wake and startup, extracted blocks |
 | largest npn13G2 base-collector forward voltage, own supply (printed) | none | 0.55 V (slow, 3.0 V) | vce, extracted blocks |
 | phase margin, offset loop | at least 55 deg | 89.8 deg (slow) | loops, extracted blocks |
 | phase margin, mixer common-mode loop | at least 45 deg | 64.0 deg (slow) | loops, extracted blocks |
@@ -80,6 +80,8 @@ Rows of the modes, from the same run (signoff/channel.toml, the project's own ro
 | offset step when FAST falls, 10 parts a corner | at most 0.5 mV | 0.040 mV (slow, sample 4) | fast, extracted blocks |
 | high-pass corner, FAST undriven, against FAST low | at most 10% | 8e-5 % (fast) | fast, extracted blocks |
 | wake-up, PD falls with FAST high for 5 us, 10 parts a corner | at most 10 us | 2.62 us (fast, sample 3) | wake, extracted blocks |
+| largest npn13G2 collector-emitter from PD falling, 3.6 V | at most 1.5 V | WAKEVCE (fast); WAKEVCETT and WAKEVCESLOW at tt and slow | wake, extracted blocks |
+| same over a 1 us power-up ramp and after it, 3.6 V | at most 1.5 V | STARTVCE (fast); STARTVCETT and STARTVCESLOW at tt and slow | startup, extracted blocks |
 | model fast high-pass corner against transistors, tt | within 15% | 10.2% | model, the model against the extracted channel |
 | wake-up on the model (stretch) | at most 10 us | 2.74 us (fast) | settle, model |
 
@@ -97,9 +99,7 @@ saturation margin by the suppress bench at every corner (cm_margin_v). The vce b
 the 2 f_LO common-mode ripple at the outputs, the LO pins and CP/CN. A .noise figure from this kit
 is an estimate, since the kit's rhigh and sg13_hv noise models are known to be weak. Every row
 of the specification is built and met. signoff/pending, which `make test` prints before the
-runs, holds the CI run time, which is over its target, and the quad's collector-emitter voltage
-during wake-up and power-up transients, which no row reads yet and which exceeds 1.5 V for
-a short time (doc/failures.md). The case with IREF arriving 10 us
+runs, holds the CI run time, which is over its target (doc/failures.md). The case with IREF arriving 10 us
 after VDD, and the wake-up, run at reltol 1e-5: at 1e-4 ngspice's step control lost the
 saturation edge of the gm_stage as the tail current arrived ahead of the quad's base bias, and
 3 to 6 of 10 runs at fast stopped (doc/failures.md). The pd bench reads the whole channel at its
@@ -248,6 +248,18 @@ millivolts of VDD.
 
 PD falling starts the bias cell as a power-up does, and the integrator, which lost its state,
 is settled in fast mode: the host holds FAST high for 5 us after PD falls, then lowers it.
+
+The RF core starts last, after PD falls and on power-up alike. Until the bandgap carries about
+half its current, VCMREF sits near VDD, and the common-mode loop would hold the loads there
+while the quad carries its current. A copy of the bandgap's current against 2 uA from IREF
+releases the RF core's current lines first (IQUAD, IGM, ITAIL and the tail amplifier), at 45 to
+60% of VCMREF's drop, while PDB still holds the stack's bases at VDD: every npn13G2 of the stack
+then sits within about one Vbe of its neighbours whatever its current, and the loads come down
+to VCMREF under the common-mode loop with the stack briefly saturated. PDB follows 0.32 to
+0.47 us later, from 2 uA into 1 pF, and the bases fall to their operating levels with the
+collectors already there (wake bench at 3.6 V at tt, slow and fast, one run each on a copy of
+the run folder, by hand at RELEASECOMMIT). The rows wake_vce_max and startup_vce_max hold every
+npn13G2 to 1.5 V from PD falling and over a 1 us supply ramp.
 
 In fast mode (FAST high) a 16.5 kohm rhigh R_f, about R_in/17, joins each 280 kohm R_in through
 a 27u/0.45u PMOS switch at the BBP/BBN end. R_in drops out at DC, so the suppression, the

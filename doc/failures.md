@@ -526,12 +526,48 @@ and the crossings ff, bcs, -40 C and ss, wcs, 105 C, and near 0 V with IREF remo
 CI run of 8211d65 reads the row pd_vce_max at 1.06, 1.03 and 1.09 V (tt, slow, fast), and the
 pd bench at 3.6 V by hand at 4d1da10 reads 0.92 V at ff, bcs, -40 C and 1.21 V at ss, wcs, 105 C.
 
-## Wake-up and power-up: the quad above 1.5 V for a short time (not fixed)
-While checking the pull-ups, the wake bench was run by hand at tt, slow and fast with every
-npn13G2's Vce saved (one run each, no mismatch, on the circuits of 052df85). After PD falls the quad reads up to 2.57 V at
-fast for about 8 ns, as the tails come up before the quad's base bias, and then 1.55 to 1.57 V
-for 1.4 us while the common-mode loop brings BBP and BBN down from VDD. At tt it is above 1.5 V
-for 20 ns (2.13 V at most), at slow (3.0 V) for 2 ns. The start-up bench on a 1 us ramp read
-1.70 V at tt and 1.58 V at fast on the quad. The same runs before the pull-ups read the same
-plateau and a spike of 3.58 V at fast, so the pull-ups did not cause it. No row reads Vce during
-a transient yet, and the item stands in signoff/pending.
+## Wake-up and power-up: up to 2.57 V collector-emitter on the quad
+No row read Vce during a transient. The wake and start-up benches now read every npn13G2's Vce
+over the run (rows wake_vce_max and startup_vce_max, 3.6 V), and before any repair they read
+2.569 V at fast and 2.299 V at tt from PD falling, and 1.576 V at fast over a 1 us power-up ramp,
+all on the quad (by hand at 455a530, drawn blocks extracted, no mismatch). Node voltages at fast
+gave two causes. As PDB rose, IQUAD came up, and its NMOS sinks pulled the quad's MID, X and Y
+down before its PMOS sources, mirrored through PG, were on: the follower's gate Y fell to 0.12 V
+and VQB to 1.45 V, against 2.36 V settled, and the tails then pulled CP and CN down with BBP and
+BBN still near VDD. After that the bandgap took about 1.5 us to start, VCMREF sat at VDD, and
+the common-mode loop held the loads at 3.27 V while the quad's emitters were at 1.71 V.
+
+Attempt 1: the bias cell holds the RF core in power-down until a copy of VCMREF's current
+passes 2 uA from IREF, releases IQUAD at once and the rest of the RF core (PDB, IGM, ITAIL, the
+tail amplifier) about 0.2 us later, so the quad's sources are on before its pull-ups let go.
+VQB no longer undershot and the plateau was gone, but wake_vce_max read 1.744 V at fast for
+about 6 ns: with the bases at their operating levels and the collectors at VDD, the quad at
+its first few hundred microamperes sees VDD - VQB + Vbe, about 1.7 V, until its current has
+brought the loads down.
+
+Attempt 2: the current lines (IQUAD, IGM, ITAIL and the tail amplifier) are released together,
+and PDB, which holds the bases of the gm_stage and the quad at VDD, about 0.2 us later. The stack
+takes its current with every base at VDD, saturated for that time, while the loads fall to
+VCMREF under the common-mode loop, and the bases then fall to their operating levels with the
+collectors already there. By hand at 3.6 V: wake_vce_max 1.161, 1.142 and 1.222 V, and
+startup_vce_max 1.162, 1.103 and 1.223 V at tt, slow and fast. The release had a latch then
+(a second copy of VCMREF's current switched in while the core ran), and the trim bench's
+operating point failed at fast (gmin stepping, source stepping and the transient
+fallback all failed at 2.5 V, 27 C, from `option noopiter`).
+
+Attempt 3: no latch, the copy at half XMN10's width so that the release comes at about half
+of VCMREF's drop rather than 70 to 82%, and PDB later, so that VCMREF has moved further by then.
+The trim bench's operating point still failed at fast. On a copy of that run, PDB taken from the
+pin receiver passed and PDB from the release chain failed, so the chain's nodes that are low in
+operation (RFOFF, RFDI) were given weak PMOS, as PDI had for the same reason (above), and the
+trim bench's operating point passed. The weak PMOS lowered the DLY inverter's threshold, so PDB
+came only 0.15 us after the current lines, and at fast wake_vce_max read 1.318 V. The gm bench
+(gmin stepping, no supply sweep) then found no operating point at slow: the comparator's PMOS
+reference, gated by PG, pulled RDYN up early in gmin stepping and held the RF core off. The
+comparator now has the bandgap's copy as a PMOS on BD pulling READY up against an NMOS
+reference on SB, so that gmin stepping finds the RF core running, with READY inverted into
+RDYN by a weak-PMOS inverter; DLY has 1 pF. The gm bench then solved at tt, slow and fast, and
+the trim bench's operating point at fast. By hand at 3.6 V on the final circuit (one run a
+corner, no mismatch): wake_vce_max 1.160, 1.143 and 1.222 V and startup_vce_max 1.161, 1.149 and
+1.223 V at tt, slow and fast; the release comes at 53, 60 and 45% of VCMREF's drop and PDB 0.40,
+0.47 and 0.32 us after it.
