@@ -45,7 +45,7 @@ fixed-seed samples a corner. The model and settle rows are figures of the Verilo
 | conversion gain, 5.25 GHz to 10 MHz, 2 pF, extracted RF core | at least 20 dB | 24.94, 27.36 and 22.05 dB (tt, slow, fast) | gain, extracted blocks |
 | same, RF core on its schematic (record) | none | 25.14, 27.56 and 22.25 dB (tt, slow, fast) | make gain-views at e26c06f |
 | baseband flatness, 312.5 kHz against 10 MHz | at most 1 dB | 0.44 dB (slow) | flat, extracted blocks |
-| largest npn13G2 collector-emitter at 3.6 V, in operation, in power-down and through wake-up and power-up | at most 1.5 V | 1.33 V in operation (fast); 1.09 V with PD high (fast, row pd_vce_max); WAKEVCE from PD falling (fast, row wake_vce_max); STARTVCE over a 1 us power-up ramp (fast, row startup_vce_max) | vce, pd, wake and startup, extracted blocks |
+| largest npn13G2 collector-emitter at 3.6 V, in operation, in power-down and through wake-up and power-up | at most 1.5 V | 1.33 V in operation (fast); 1.09 V with PD high (fast, row pd_vce_max); 1.22 V from PD falling and over a 1 us power-up ramp (fast, rows wake_vce_max and startup_vce_max, by hand at 9850b42) | vce, pd, wake and startup, extracted blocks |
 | largest npn13G2 base-collector forward voltage, own supply (printed) | none | 0.55 V (slow, 3.0 V) | vce, extracted blocks |
 | phase margin, offset loop | at least 55 deg | 89.8 deg (slow) | loops, extracted blocks |
 | phase margin, mixer common-mode loop | at least 45 deg | 64.0 deg (slow) | loops, extracted blocks |
@@ -80,8 +80,8 @@ Rows of the modes, from the same run (signoff/channel.toml, the project's own ro
 | offset step when FAST falls, 10 parts a corner | at most 0.5 mV | 0.040 mV (slow, sample 4) | fast, extracted blocks |
 | high-pass corner, FAST undriven, against FAST low | at most 10% | 8e-5 % (fast) | fast, extracted blocks |
 | wake-up, PD falls with FAST high for 5 us, 10 parts a corner | at most 10 us | 2.62 us (fast, sample 3) | wake, extracted blocks |
-| largest npn13G2 collector-emitter from PD falling, 3.6 V | at most 1.5 V | WAKEVCE (fast); WAKEVCETT and WAKEVCESLOW at tt and slow | wake, extracted blocks |
-| same over a 1 us power-up ramp and after it, 3.6 V | at most 1.5 V | STARTVCE (fast); STARTVCETT and STARTVCESLOW at tt and slow | startup, extracted blocks |
+| largest npn13G2 collector-emitter from PD falling, 3.6 V | at most 1.5 V | 1.222 V (fast); 1.160 and 1.143 V at tt and slow (by hand at 9850b42) | wake, extracted blocks |
+| same over a 1 us power-up ramp and after it, 3.6 V | at most 1.5 V | 1.223 V (fast); 1.161 and 1.149 V at tt and slow (by hand at 9850b42) | startup, extracted blocks |
 | model fast high-pass corner against transistors, tt | within 15% | 10.2% | model, the model against the extracted channel |
 | wake-up on the model (stretch) | at most 10 us | 2.74 us (fast) | settle, model |
 
@@ -258,7 +258,7 @@ then sits within about one Vbe of its neighbours whatever its current, and the l
 to VCMREF under the common-mode loop with the stack briefly saturated. PDB follows 0.32 to
 0.47 us later, from 2 uA into 1 pF, and the bases fall to their operating levels with the
 collectors already there (wake bench at 3.6 V at tt, slow and fast, one run each on a copy of
-the run folder, by hand at RELEASECOMMIT). The rows wake_vce_max and startup_vce_max hold every
+the run folder, by hand at 9850b42). The rows wake_vce_max and startup_vce_max hold every
 npn13G2 to 1.5 V from PD falling and over a 1 us supply ramp.
 
 In fast mode (FAST high) a 16.5 kohm rhigh R_f, about R_in/17, joins each 280 kohm R_in through
