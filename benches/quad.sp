@@ -20,12 +20,13 @@ brf_q rf_q 0 v=(v(rfp)-v(rfn))*cos(2*pi*5.25e9*time)
 
 * One settled 10 MHz period from 20 ns. At fast on the schematics it read the same
 * maxima as the vce bench's 100 to 200 ns window, within 0.1 mV.
-* The operating point comes from the supply sweep, from 3.0 V, since the bench runs at 3.6 V
-* only. With the quad extracted and the gm_stage on its schematic, the sweep's first point
-* found no operating point at fast from 2.5 V and from 2.75 V.
+* The operating point comes from the supply sweep, from 3.3 V, since the bench runs at 3.6 V
+* only. With the quad extracted, the gm_stage on its schematic and the bias cell's RF core
+* release, the sweep's first point found no operating point at fast from 2.5, 2.75 and 3.0 V,
+* and found one from 2.0, 2.25 and 3.3 V (3.3 V also at tt and slow).
 .control
 set project = $ROOT
-set solve_from = 3.0
+set solve_from = 3.3
 source $project/benches/solve.ngspice
 save bb_i bb_q rf_i rf_q bbp bbn xdut.xcore.cp xdut.xcore.cn xdut.xcore.xquad.x xdut.xcore.xquad.mid
 tran 2p 120n 0 4p

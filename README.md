@@ -99,10 +99,11 @@ saturation margin by the suppress bench at every corner (cm_margin_v). The vce b
 the 2 f_LO common-mode ripple at the outputs, the LO pins and CP/CN. A .noise figure from this kit
 is an estimate, since the kit's rhigh and sg13_hv noise models are known to be weak. Every row
 of the specification is built and met. signoff/pending, which `make test` prints before the
-runs, holds the CI run time, which is over its target (doc/failures.md). The case with IREF arriving 10 us
-after VDD, and the wake-up, run at reltol 1e-5: at 1e-4 ngspice's step control lost the
-saturation edge of the gm_stage as the tail current arrived ahead of the quad's base bias, and
-3 to 6 of 10 runs at fast stopped (doc/failures.md). The pd bench reads the whole channel at its
+runs, holds the CI run time, which is over its target (doc/failures.md). The case with IREF
+arriving 10 us after VDD, and the wake-up, run at reltol 1e-5: at 1e-4, before the RF core's
+release sequence, ngspice's step control lost the saturation edge of the gm_stage as the tail
+current arrived ahead of the quad's base bias, and 3 to 6 of 10 runs at fast stopped
+(doc/failures.md); 1e-4 has not been tried since. The pd bench reads the whole channel at its
 VDD pin; it cannot split the current by block, since the blocks share the channel's VDD net.
 
 Records made outside CI, each by its make target and committed with its generator:
