@@ -26,7 +26,7 @@ for fast settling after wake-up or a gain step (FAST).
 
 ## Results
 
-The channel figures below are from the clean-clone CI run of commit 8211d65 (2026-12-24, `bash
+The channel figures below are from the clean-clone CI run of commit 273a036 (2026-12-24, `bash
 .ci/run` with an empty HOME on 8 cores), in which every configuration ended SIGNOFF PASS, with
 PD and FAST low on every specification row but the modes' own.
 Every channel bench simulates the offset core, the gm_stage and the switching quad extracted
@@ -37,15 +37,15 @@ fixed-seed samples a corner. The model and settle rows are figures of the Verilo
 
 | Row | Limit | Figure | Bench, view |
 |---|---|---|---|
-| residual offset after trim, code held over supply and temperature | at most 2 mV | 0.307 mV (fast, sample 10; 30 parts) | trim, extracted blocks |
-| same, typical process alone | at most 2 mV | 0.285 mV (10 parts) | trim, extracted blocks |
-| offset before trim, printed | none | up to 1.56 mV | trim, extracted blocks |
+| residual offset after trim, code held over supply and temperature | at most 2 mV | 0.394 mV (slow, sample 9; 30 parts) | trim, extracted blocks |
+| same, typical process alone | at most 2 mV | 0.325 mV (10 parts) | trim, extracted blocks |
+| offset before trim, printed | none | up to 2.62 mV | trim, extracted blocks |
 | suppression of a 20 mV load-mismatch offset | at least 40 dB | 82.4 dB (fast) | suppress, extracted blocks |
 | suppression of +50 and -50 mV, the smaller | at least 40 dB | 82.2 dB (fast) | suppress, extracted blocks |
 | conversion gain, 5.25 GHz to 10 MHz, 2 pF, extracted RF core | at least 20 dB | 24.94, 27.36 and 22.05 dB (tt, slow, fast) | gain, extracted blocks |
 | same, RF core on its schematic (record) | none | 25.14, 27.56 and 22.25 dB (tt, slow, fast) | make gain-views at e26c06f |
 | baseband flatness, 312.5 kHz against 10 MHz | at most 1 dB | 0.44 dB (slow) | flat, extracted blocks |
-| largest npn13G2 collector-emitter at 3.6 V, in operation, in power-down and through wake-up and power-up | at most 1.5 V | 1.33 V in operation (fast); 1.09 V with PD high (fast, row pd_vce_max); 1.22 V from PD falling and over a 1 us power-up ramp (fast, rows wake_vce_max and startup_vce_max, by hand at 9850b42) | vce, pd, wake and startup, extracted blocks |
+| largest npn13G2 collector-emitter at 3.6 V, in operation, in power-down and through wake-up and power-up | at most 1.5 V | 1.33 V in operation (fast); 1.09 V with PD high (fast, row pd_vce_max); 1.22 V from PD falling and over a 1 us power-up ramp (fast, rows wake_vce_max and startup_vce_max) | vce, pd, wake and startup, extracted blocks |
 | largest npn13G2 base-collector forward voltage, own supply (printed) | none | 0.55 V (slow, 3.0 V) | vce, extracted blocks |
 | phase margin, offset loop | at least 55 deg | 89.8 deg (slow) | loops, extracted blocks |
 | phase margin, mixer common-mode loop | at least 45 deg | 64.0 deg (slow) | loops, extracted blocks |
@@ -53,10 +53,10 @@ fixed-seed samples a corner. The model and settle rows are figures of the Verilo
 | phase margin, OTA common-mode feedback, core alone | at least 45 deg | 59.7 deg (fast) | core, extracted (signoff/core.toml) |
 | phase margin, integrator loop | at least 45 deg | 61.3 deg (fast) | loops, extracted blocks |
 | phase margin, bias tail amplifier | at least 45 deg | 86.5 deg (slow) | loops, extracted blocks |
-| phase margin, bias bandgap amplifier | at least 45 deg | 64.1 deg (slow) | loops, extracted blocks |
-| start-up on 1 and 100 us ramps, 10 parts a corner | at most 10 us | 1.55 us (slow, sample 9); outputs within 15.8 mV of VDD - 0.8 V | startup, extracted blocks |
+| phase margin, bias bandgap amplifier | at least 45 deg | 63.2 deg (slow) | loops, extracted blocks |
+| start-up on 1 and 100 us ramps, 10 parts a corner | at most 10 us | 1.71 us (slow, sample 6); outputs within 15.4 mV of VDD - 0.8 V | startup, extracted blocks |
 | start-up with IREF 10 us after VDD (stretch) | none | up to 2.06 us (fast, sample 10); all 30 runs finish at reltol 1e-5 | startup, extracted blocks |
-| supply current at typical, 3.3 V | at most 6 mA | 4.22 mA | idd, extracted blocks |
+| supply current at typical, 3.3 V | at most 6 mA | 4.23 mA | idd, extracted blocks |
 | model high-pass corner against transistors, tt | within 15% | 0.65% | model, the model against the extracted channel |
 | LO leakage offset (stretch, printed) | none | 2.96 mV at tt | leak, extracted blocks |
 | loop noise penalty at 1 MHz (stretch) | at most 0.5 dB | 0.32 dB (slow), a .noise estimate | noise, extracted blocks |
@@ -71,17 +71,17 @@ Rows of the modes, from the same run (signoff/channel.toml, the project's own ro
 
 | Row | Limit | Figure | Bench, view |
 |---|---|---|---|
-| supply current, PD high, IREF applied and not counted | at most 5 uA | 0.062 uA (fast) | pd, extracted blocks |
+| supply current, PD high, IREF applied and not counted | at most 5 uA | 0.064 uA (fast) | pd, extracted blocks |
 | same, PD undriven (1 Mohm to mid-rail) | at most 5 uA | 2.48 uA (fast) | pd, extracted blocks |
 | largest npn13G2 collector-emitter, PD high and then undriven, 3.6 V | at most 1.5 V | 1.09 V (fast), the bias cell's start-up sense devices (1.06 and 1.03 V at tt and slow) | pd, extracted blocks |
 | high-pass corner, FAST high | 330 to 900 kHz | 475 to 496 kHz (fast, tt) | fast, extracted blocks |
 | phase margin, offset loop, FAST high | at least 55 deg | 87.0 deg (slow) | fast, extracted blocks |
 | 20 mV offset step settled to 1 mV, FAST high | at most 1.5 us | 1.01 us (fast) | fast, extracted blocks |
-| offset step when FAST falls, 10 parts a corner | at most 0.5 mV | 0.040 mV (slow, sample 4) | fast, extracted blocks |
+| offset step when FAST falls, 10 parts a corner | at most 0.5 mV | 0.042 mV (slow, sample 1) | fast, extracted blocks |
 | high-pass corner, FAST undriven, against FAST low | at most 10% | 8e-5 % (fast) | fast, extracted blocks |
-| wake-up, PD falls with FAST high for 5 us, 10 parts a corner | at most 10 us | 2.62 us (fast, sample 3) | wake, extracted blocks |
-| largest npn13G2 collector-emitter from PD falling, 3.6 V | at most 1.5 V | 1.222 V (fast); 1.160 and 1.143 V at tt and slow (by hand at 9850b42) | wake, extracted blocks |
-| same over a 1 us power-up ramp and after it, 3.6 V | at most 1.5 V | 1.223 V (fast); 1.161 and 1.149 V at tt and slow (by hand at 9850b42) | startup, extracted blocks |
+| wake-up, PD falls with FAST high for 5 us, 10 parts a corner | at most 10 us | 3.07 us (slow, sample 1) | wake, extracted blocks |
+| largest npn13G2 collector-emitter from PD falling, 3.6 V | at most 1.5 V | 1.22 V (fast); 1.16 and 1.14 V at tt and slow | wake, extracted blocks |
+| same over a 1 us power-up ramp and after it, 3.6 V | at most 1.5 V | 1.22 V (fast); 1.16 and 1.15 V at tt and slow | startup, extracted blocks |
 | model fast high-pass corner against transistors, tt | within 15% | 10.2% | model, the model against the extracted channel |
 | wake-up on the model (stretch) | at most 10 us | 2.74 us (fast) | settle, model |
 
@@ -115,7 +115,7 @@ Records made outside CI, each by its make target and committed with its generato
 | trim of 100 mismatched parts at tt (doc/mismatch.md) | `make mismatch` | worst residual 0.41 mV; 0.94 mV sigma before trim; made at a745cd2 with the RF core on its schematics and not run again since |
 | offset against all 32 codes at -40, 27 and 105 C on one part (doc/trim_sweep.md) | `make sweep` | step 0.589, 0.596 and 0.608 mV a code; a by-hand run on the schematic blocks, made at a745cd2 |
 | the model against the transistors at tt (doc/model_check.md) | `make model-check` | high-pass corner 30.06 kHz against 30.23 kHz (0.57%, schematic core); offset against code within 0.88 LSB of make sweep's part |
-| every figure above, tagged model, schematic or extracted, with its plots (doc/datasheet.md) | `make datasheet` | made from the clean-clone CI run of 8211d65 |
+| every figure above, tagged model, schematic or extracted, with its plots (doc/datasheet.md) | `make datasheet` | made from the clean-clone CI run of 273a036 |
 
 ## The drawn blocks
 
@@ -306,16 +306,17 @@ everything that failed is on the pending list. .ci/run installs what the project
 `make test`, which builds the layouts from source first and runs the four configurations side
 by side.
 
-On a clean clone of 8211d65 with an empty HOME, on 8 cores, that run took 41.5 minutes and 319
+On a clean clone of 273a036 with an empty HOME, on 8 cores, that run took 63.0 minutes and 447
 CPU-minutes (user and system), and all four configurations ended SIGNOFF PASS. The channel's
-spec check took 2411 s and its three planted faults 39 s, the gm_stage's spec check 679 s and
-the switching quad's 548 s. By the time stamps of the channel's run folders in the run of
-748ed8a, the shares of its benches were: trim 37% (30 parts), startup 23% (90 runs), vce 12%
-(6 runs), wake 12% (30 runs), gain 6%, suppress 4%, fast 3% (36 runs), leak 2%, and noise, pd,
-settle, loops, model, flat and idd together 2%; the pd bench now also runs at 3.6 V at tt and
-slow for its Vce row. Earlier clean-clone runs took 38.2 minutes and 296 CPU-minutes (54eb669),
-41.8 and 325 (748ed8a) and 32.9 and 253 (140ac6f), on a machine whose load varied by about a
-third between runs. Every one is over the 30 minutes and 150 CPU-minutes that CI should take,
-and they stand in signoff/pending; doc/failures.md lists what was tried.
+spec check took 3718 s and its three planted faults 40 s, the gm_stage's spec check 733 s and
+the switching quad's 574 s. By the time stamps of the channel's run folders in that run, the
+shares of its benches were: startup 31% (93 runs), trim 23% (30 parts), wake 20% (33 runs), vce
+10% (6 runs), gain 5%, suppress 3%, fast 3% (36 runs), and pd, leak, noise, settle, loops,
+model, flat and idd together 5%. The start-up and wake-up runs grew with the RF core's release:
+while the stack is saturated with its bases at VDD, ngspice takes steps of 10 to 20 ps, most
+of all at slow, where the wake-up runs took up to 17.7 minutes each (sample 4). Earlier clean-clone runs took
+41.5 minutes and 319 CPU-minutes (8211d65), 38.2 and 296 (54eb669), 41.8 and 325 (748ed8a) and
+32.9 and 253 (140ac6f), on a machine whose load varied by about a third between runs. Every one
+is over the 30 minutes and 150 CPU-minutes that CI should take, and they stand in signoff/pending; doc/failures.md lists what was tried.
 
 The channel has no on-chip logic (the trim bits are pins), so there is no logic bench or flow.

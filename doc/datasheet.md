@@ -12,10 +12,10 @@ A sign-off run is given with the last commit before its report, a record with th
 
 | Run | Command | Written | Commit | Verdict |
 |---|---|---|---|---|
-| channel | signoff run signoff/channel.toml | 2026-12-24 18:15 UTC | 8211d65 (2026-12-24) | SIGNOFF PASS |
-| core | signoff run signoff/core.toml | 2026-12-24 17:35 UTC | 8211d65 (2026-12-24) | SIGNOFF PASS |
-| gm_stage | signoff run signoff/gm_stage.toml | 2026-12-24 17:46 UTC | 8211d65 (2026-12-24) | SIGNOFF PASS |
-| switch_quad | signoff run signoff/switch_quad.toml | 2026-12-24 17:44 UTC | 8211d65 (2026-12-24) | SIGNOFF PASS |
+| channel | signoff run signoff/channel.toml | 2026-12-25 00:27 UTC | 273a036 (2026-12-24) | SIGNOFF PASS |
+| core | signoff run signoff/core.toml | 2026-12-24 23:25 UTC | 273a036 (2026-12-24) | SIGNOFF PASS |
+| gm_stage | signoff run signoff/gm_stage.toml | 2026-12-24 23:37 UTC | 273a036 (2026-12-24) | SIGNOFF PASS |
+| switch_quad | signoff run signoff/switch_quad.toml | 2026-12-24 23:34 UTC | 273a036 (2026-12-24) | SIGNOFF PASS |
 | crossings | make crossings | committed 2026-12-23 | dfe1af1 (2026-12-23) |  |
 | gain-views | make gain-views | committed 2026-12-23 | 43e778f (2026-12-23) |  |
 | sweep | make sweep | committed 2026-12-22 | a745cd2 (2026-12-22) |  |
@@ -29,9 +29,9 @@ largest.
 
 | Row | Limit | Figure | Unit | Where | View | Status | Run |
 |---|---|---|---|---|---|---|---|
-| residual_offset | at most 2 | 0.3065 | mV | fast sample 10 | schematic | met | channel |
-| residual_offset_typ | at most 2 | 0.2853 | mV | tt sample 9 | schematic | met | channel |
-| pretrim_offset | none | up to 1.5613 | mV | slow sample 9 | schematic | measured (stretch) | channel |
+| residual_offset | at most 2 | 0.3939 | mV | slow sample 9 | schematic | met | channel |
+| residual_offset_typ | at most 2 | 0.3246 | mV | tt sample 10 | schematic | met | channel |
+| pretrim_offset | none | up to 2.6244 | mV | slow sample 7 | schematic | measured (stretch) | channel |
 | dm_suppression | at least 40 | 82.399 | dB | fast | schematic | met | channel |
 | conversion_gain | at least 20 | 22.049 | dB | fast | schematic | met | channel |
 | bb_flatness | at most 1 | 0.44255 | dB | slow | schematic | met | channel |
@@ -41,27 +41,29 @@ largest.
 | pm_cm_ota | at least 45 | 59.974 | deg | fast | schematic | met | channel |
 | pm_integrator | at least 45 | 61.293 | deg | fast | schematic | met | channel |
 | pm_bias_tail | at least 45 | 86.543 | deg | slow | schematic | met | channel |
-| pm_bias_bandgap | at least 45 | 64.057 | deg | slow | schematic | met | channel |
-| bias_startup | at most 10 | 1.5546 | us | slow ramp=1u sample 9 | schematic | met | channel |
+| pm_bias_bandgap | at least 45 | 63.235 | deg | slow | schematic | met | channel |
+| bias_startup | at most 10 | 1.7051 | us | slow ramp=1u sample 6 | schematic | met | channel |
 | dm_range | at least 40 | 82.173 | dB | fast | schematic | met | channel |
-| supply_current | at most 6 | 4.2226 | mA | tt | schematic | met | channel |
+| supply_current | at most 6 | 4.2252 | mA | tt | schematic | met | channel |
 | model_hp_corner | at most 15 | 0.65223 | % | tt | model | met | channel |
 | lo_leakage_offset | none | up to 2.9558 | mV | tt | schematic | measured (stretch) | channel |
 | noise_penalty | at most 0.5 | 0.32182 | dB | slow | schematic | met (stretch) | channel |
 | powerup_settling | at most 50 | 40.031 | us | slow | model | met (stretch) | channel |
 | vbc_max | none | up to 0.54782 | V | slow | schematic | measured (stretch) | channel |
-| bias_startup_late_iref | none | up to 2.0602 | us | fast iref_delay=10u ramp=1u sample 10 | schematic | measured (stretch) | channel |
-| wake_up | at most 10 | 2.6172 | us | fast sample 3 | schematic | met | channel |
+| bias_startup_late_iref | none | up to 2.0914 | us | slow iref_delay=10u ramp=1u sample 6 | schematic | measured (stretch) | channel |
+| wake_up | at most 10 | 3.0724 | us | slow sample 1 | schematic | met | channel |
 | model_fast_hp_corner | at most 15 | 10.19 | % | tt | model | met | channel |
 | model_wake_settle | at most 10 | 2.7441 | us | fast | model | met (stretch) | channel |
 | fast_hp_corner | at least 330, at most 900 | 475.12 | kHz | fast | schematic | met | channel |
 | pm_offset_fast | at least 55 | 86.988 | deg | slow | schematic | met | channel |
 | fast_settle | at most 1.5 | 1.0115 | us | fast | schematic | met | channel |
-| fast_release_step | at most 0.5 | 0.040193 | mV | slow release=1 sample 4 | schematic | met | channel |
-| fast_undriven | at most 10 | 8.1062e-05 | % | fast undriven=1 | schematic | met | channel |
-| pd_current | at most 5 | 0.06168 | uA | fast | schematic | met | channel |
-| pd_undriven | at most 5 | 2.4776 | uA | fast | schematic | met | channel |
+| fast_release_step | at most 0.5 | 0.041867 | mV | slow release=1 sample 1 | schematic | met | channel |
+| fast_undriven | at most 10 | 8.1063e-05 | % | fast undriven=1 | schematic | met | channel |
+| pd_current | at most 5 | 0.064064 | uA | fast | schematic | met | channel |
+| pd_undriven | at most 5 | 2.4788 | uA | fast | schematic | met | channel |
 | pd_vce_max | at most 1.5 | 1.0936 | V | fast vdd=3.6 | schematic | met | channel |
+| wake_vce_max | at most 1.5 | 1.2216 | V | fast vdd=3.6 | schematic | met | channel |
+| startup_vce_max | at most 1.5 | 1.2233 | V | fast ramp=1u vdd=3.6 | schematic | met | channel |
 | core_pm_cmfb | at least 45 | 59.706 | deg | fast | extracted | met | core |
 | gm_vce_max | at most 1.5 | 1.2155 | V | fast vdd=3.6 | extracted | met | gm_stage |
 | gm_gain | at least 20 | 21.878 | dB | fast vdd=3.6 | extracted | met | gm_stage |
@@ -70,7 +72,8 @@ largest.
 | quad_steering | at least 90 | 99.707 | % | fast | extracted | met | switch_quad |
 
 The 1.5 V collector-emitter limit at 3.6 V covers every npn13G2 in operation (vce_max, gm_vce_max and
-quad_vce_max, LO and RF running) and in power-down (pd_vce_max, PD high).
+quad_vce_max, LO and RF running), in power-down (pd_vce_max, PD high), and through wake-up and power-up
+(wake_vce_max from PD falling, startup_vce_max over a 1 us supply ramp and after it).
 
 Figures of the drawn blocks' layouts:
 
@@ -95,15 +98,17 @@ falls, then lowers it; the trim code is the same in both modes.
 
 | Row | Limit | Figure | Unit | Where | View | Status | Run |
 |---|---|---|---|---|---|---|---|
-| pd_current | at most 5 | 0.06168 | uA | fast | schematic | met | channel |
-| pd_undriven | at most 5 | 2.4776 | uA | fast | schematic | met | channel |
+| pd_current | at most 5 | 0.064064 | uA | fast | schematic | met | channel |
+| pd_undriven | at most 5 | 2.4788 | uA | fast | schematic | met | channel |
 | pd_vce_max | at most 1.5 | 1.0936 | V | fast vdd=3.6 | schematic | met | channel |
+| wake_vce_max | at most 1.5 | 1.2216 | V | fast vdd=3.6 | schematic | met | channel |
+| startup_vce_max | at most 1.5 | 1.2233 | V | fast ramp=1u vdd=3.6 | schematic | met | channel |
 | fast_hp_corner | at least 330, at most 900 | 475.12 | kHz | fast | schematic | met | channel |
 | pm_offset_fast | at least 55 | 86.988 | deg | slow | schematic | met | channel |
 | fast_settle | at most 1.5 | 1.0115 | us | fast | schematic | met | channel |
-| fast_release_step | at most 0.5 | 0.040193 | mV | slow release=1 sample 4 | schematic | met | channel |
-| fast_undriven | at most 10 | 8.1062e-05 | % | fast undriven=1 | schematic | met | channel |
-| wake_up | at most 10 | 2.6172 | us | fast sample 3 | schematic | met | channel |
+| fast_release_step | at most 0.5 | 0.041867 | mV | slow release=1 sample 1 | schematic | met | channel |
+| fast_undriven | at most 10 | 8.1063e-05 | % | fast undriven=1 | schematic | met | channel |
+| wake_up | at most 10 | 3.0724 | us | slow sample 1 | schematic | met | channel |
 | model_fast_hp_corner | at most 15 | 10.19 | % | tt | model | met | channel |
 | model_wake_settle | at most 10 | 2.7441 | us | fast | model | met (stretch) | channel |
 
@@ -129,13 +134,13 @@ By make gain-views at 43e778f:
 
 ### Baseband response
 
-The flat bench drives a differential test current into BBP and BBN in place of the quad's, loop closed. Tagged schematic, from signoff run signoff/channel.toml of 2026-12-24 18:15 UTC.
+The flat bench drives a differential test current into BBP and BBN in place of the quad's, loop closed. Tagged schematic, from signoff run signoff/channel.toml of 2026-12-25 00:27 UTC.
 
 ![baseband response](datasheet_response.png)
 
 ### Loop gains
 
-The six feedback loops at tt with the LO held static. Tagged schematic, from signoff run signoff/channel.toml of 2026-12-24 18:15 UTC.
+The six feedback loops at tt with the LO held static. Tagged schematic, from signoff run signoff/channel.toml of 2026-12-25 00:27 UTC.
 
 ![loop gains](datasheet_loops.png)
 
@@ -181,6 +186,5 @@ Open items in signoff/pending:
 
 | Item | Reason |
 |---|---|
-| ci:cpu_minutes | 319 CPU-minutes on a clean clone of 8211d65 (296 at 54eb669, 325 at 748ed8a) against the 150 that CI should take; the trim is over a third of it (doc/failures.md) |
-| ci:minutes | 41.5 minutes on 8 cores on a clean clone of 8211d65 (38.2 at 54eb669, 41.8 at 748ed8a) against the 30 that CI aims at; the channel's spec check is the longest part (doc/failures.md) |
-| vce:transients | no row reads Vce during a transient: by hand, the quad reads 2.57 V for about 8 ns and 1.55 to 1.57 V for 1.4 us after PD falls at fast, and 1.70 V at tt during power-up on a 1 us ramp (doc/failures.md) |
+| ci:cpu_minutes | 447 CPU-minutes on a clean clone of 273a036 (319 at 8211d65, 296 at 54eb669) against the 150 that CI should take; start-up, trim and wake-up are three quarters of it (doc/failures.md) |
+| ci:minutes | 63.0 minutes on 8 cores on a clean clone of 273a036 (41.5 at 8211d65, 38.2 at 54eb669) against the 30 that CI aims at; the channel's spec check is the longest part (doc/failures.md) |

@@ -479,6 +479,13 @@ a third slower and the two runs do not compare; by its run folders the start-up 
 fell from 25% to 23% of the channel. The trim (37%, about 4 CPU-minutes a part in that run) is
 the next place to look: its part took about 70 CPU-seconds before the modes. The run of 8211d65, with
 the power-down pull-ups and the pd bench's Vce row, took 41.5 minutes and 319 CPU-minutes.
+The run of 273a036, with the RF core's release sequence and the wake_vce_max and
+startup_vce_max rows, took 63.0 minutes and 447 CPU-minutes. By its run folders the start-up
+bench is 31% of the channel (93 runs), the trim 23% and the wake bench 20% (33 runs): while the
+stack takes its current saturated with its bases at VDD, ngspice steps at 10 to 20 ps, and a
+wake-up at slow took 8.4 to 17.7 minutes. Not yet tried: a shorter saturated phase at slow, and
+reltol 1e-4 for the wake-up, which has not run since the release sequence changed the order
+in which the tail current and the bases come up.
 
 ## Modes at the corner crossings: one release run without an operating point
 `make crossings` was not run again after the modes were added. The pd, fast and wake benches
@@ -571,3 +578,10 @@ the trim bench's operating point at fast. By hand at 3.6 V on the final circuit 
 corner, no mismatch): wake_vce_max 1.160, 1.143 and 1.222 V and startup_vce_max 1.161, 1.149 and
 1.223 V at tt, slow and fast; the release comes at 53, 60 and 45% of VCMREF's drop and PDB 0.40,
 0.47 and 0.32 us after it.
+
+The clean-clone CI run of 656cdda then lost the quad bench's operating point at fast
+(signoff/switch_quad.toml): the supply sweep's first point, 3.0 V, failed gmin stepping, source
+stepping and the transient fallback. On copies of that run folder the first point passed from
+2.0, 2.25 and 3.3 V and failed from 2.5 and 2.75 V at fast, and passed from 2.0 and 3.3 V at tt
+and slow. The quad bench's sweep now starts at 3.3 V (273a036). That CI run was stopped once
+the core, switch_quad and gm_stage configurations had ended (core and gm_stage SIGNOFF PASS).
