@@ -50,7 +50,8 @@ meas tran pmos_line_v max pmos_lines from=16u to=21u
 let nmos_line_uv = nmos_line_v*1e6
 let pmos_line_uv = pmos_line_v*1e6
 
-* every npn13G2's collector-emitter voltage, from 1 us after PD rose to the end of the undriven phase
+* every npn13G2's collector-emitter voltage, from 1 us after PD rose to the end of the
+* undriven phase
 source $project/benches/vce_read.ngspice
 meas tran vce_max_v max vce from=2u to=41u
 meas tran vce_gm_v max vce_gm from=2u to=41u

@@ -37,8 +37,9 @@ save $vce_nodes
 
 * At reltol 1e-4, before the bias cell's release sequence, a late IREF stopped 3 to 5 of 10 fast
 * runs on a too-small timestep, about 145 ns after IREF, where the tail current came up ahead
-* of the quad's base bias and drove the gm_stage's transistors into saturation within 10 ns. Tighter, the step control follows
-* that edge. Ramps with IREF present stay at the deck's tolerance, at half the time.
+* of the quad's base bias and drove the gm_stage's transistors into saturation within 10 ns.
+* Tighter, the step control follows that edge. Ramps with IREF present stay at the deck's
+* tolerance, at half the time.
 let late_iref = @vlate[dc]
 if late_iref > 0.5
   option reltol=1e-5

@@ -207,9 +207,9 @@ XMPD3N RUN PDI VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u 
 
 * RF core release
 * After PD falls, and on power-up, the gm_stage and the switching quad stay in power-down until
-* the bandgap carries about half its current (45 to 60% of VCMREF's drop at tt, slow and fast, wake bench at 3.6 V).
-* Before then VCMREF sits near VDD, and the common-mode loop would hold the loads near VDD
-* while the quad carries its current.
+* the bandgap carries about half its current (45 to 60% of VCMREF's drop at tt, slow and fast,
+* wake bench at 3.6 V). Before then VCMREF sits near VDD, and the common-mode loop would hold
+* the loads near VDD while the quad carries its current.
 * XMRS, at 3u of XMP14's 5u, copies 0.6 of the bandgap's unit current, VCMREF's, into READY
 * against XMRR's 2 uA (XMN13's copy of XMP21) and the pull-down XMRU1-4, which holds the RF
 * core off with no IREF; RDYN is READY inverted. READY has no hysteresis: a latch there gives
@@ -232,8 +232,8 @@ XMRD0N RDYN READY VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.7
 * operating levels, the quad would carry its first few hundred microamperes with its
 * collectors still near VDD.
 * RDYN, RFOFF and RFDI, low in operation, have weak PMOS, as PDI has: gmin stepping then lifts
-* READY, RFON, DLY and PDB first and finds the RF core running. With 2u/0.5u PMOS there, the
-* trim bench's operating point failed at fast.
+* READY, RFON, DLY and PDB first and finds the RF core running. With 2u/0.5u PMOS on RFOFF and
+* RFDI, the trim bench's operating point failed at fast.
 XMRO1P RO1 PDI VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMRO2P RFON RDYN RO1 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XMRO1N RFON PDI VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
