@@ -544,6 +544,11 @@ and VQB to 1.45 V, against 2.36 V settled, and the tails then pulled CP and CN d
 BBN still near VDD. After that the bandgap took about 1.5 us to start, VCMREF sat at VDD, and
 the common-mode loop held the loads at 3.27 V while the quad's emitters were at 1.71 V.
 
+The first form of the shared reading sourced a script holding a save command before the run;
+ngspice ran it without error but saved none of those nodes, and every Vce vector was missing
+(wake bench by hand at tt and fast). The script now sets the node list as a variable, and each
+deck saves it itself.
+
 Attempt 1: the bias cell holds the RF core in power-down until a copy of VCMREF's current
 passes 2 uA from IREF, releases IQUAD at once and the rest of the RF core (PDB, IGM, ITAIL, the
 tail amplifier) about 0.2 us later, so the quad's sources are on before its pull-ups let go.
